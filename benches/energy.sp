@@ -1,0 +1,96 @@
+outread energy: reads of alternating against repeated data on the macro
+.include $ROOT/spice/outread_ctrl.spice
+.include $ROOT/spice/outread_rowdec.spice
+.include $ROOT/spice/outread_column.spice
+.include $ROOT/spice/outread_macro.spice
+.include $ROOT/benches/stimulus/energy.spice
+
+* supplies
+vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vvdda vdda 0 pwl(0 0 {t_ramp} {vdd})
+vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
+
+* clock and launch flip-flops
+xclock clk clk_src vddb 0 sg13g2_buf_8
+xreset reset_b vddb 0 sg13g2_tiehi
+xlaunch_ce ce clk ce_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_we we clk we_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_a0 a0 clk a0_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_a1 a1 clk a1_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_a2 a2 clk a2_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_a3 a3 clk a3_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d0 d0 clk d0_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d1 d1 clk d1_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d2 d2 clk d2_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d3 d3 clk d3_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d4 d4 clk d4_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d5 d5 clk d5_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d6 d6 clk d6_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d7 d7 clk d7_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d8 d8 clk d8_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d9 d9 clk d9_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d10 d10 clk d10_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d11 d11 clk d11_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d12 d12 clk d12_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d13 d13 clk d13_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d14 d14 clk d14_src reset_b vddb 0 sg13g2_dfrbpq_1
+xlaunch_d15 d15 clk d15_src reset_b vddb 0 sg13g2_dfrbpq_1
+
+xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda 0 outread_macro
+
+* output loads
+xcapture0 qcap0 clk q0 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire0 q0 0 cparasitic c=10f
+xcapture1 qcap1 clk q1 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire1 q1 0 cparasitic c=10f
+xcapture2 qcap2 clk q2 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire2 q2 0 cparasitic c=10f
+xcapture3 qcap3 clk q3 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire3 q3 0 cparasitic c=10f
+xcapture4 qcap4 clk q4 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire4 q4 0 cparasitic c=10f
+xcapture5 qcap5 clk q5 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire5 q5 0 cparasitic c=10f
+xcapture6 qcap6 clk q6 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire6 q6 0 cparasitic c=10f
+xcapture7 qcap7 clk q7 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire7 q7 0 cparasitic c=10f
+xcapture8 qcap8 clk q8 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire8 q8 0 cparasitic c=10f
+xcapture9 qcap9 clk q9 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire9 q9 0 cparasitic c=10f
+xcapture10 qcap10 clk q10 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire10 q10 0 cparasitic c=10f
+xcapture11 qcap11 clk q11 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire11 q11 0 cparasitic c=10f
+xcapture12 qcap12 clk q12 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire12 q12 0 cparasitic c=10f
+xcapture13 qcap13 clk q13 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire13 q13 0 cparasitic c=10f
+xcapture14 qcap14 clk q14 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire14 q14 0 cparasitic c=10f
+xcapture15 qcap15 clk q15 reset_b vddb 0 sg13g2_dfrbpq_1
+xwire15 q15 0 cparasitic c=10f
+
+.csparam stop_time={t_stop}
+.csparam alternate_start={t_alternate_start}
+.csparam alternate_stop={t_alternate_stop}
+.csparam repeat_start={t_repeat_start}
+.csparam repeat_stop={t_repeat_stop}
+.csparam reads={energy_reads}
+.save v(vdd) v(vdda) i(vvdd) i(vvdda)
+.control
+set num_threads=1
+tran 0.2n $&stop_time
+let macro_power = -(v(vdd)*i(vvdd) + v(vdda)*i(vvdda))
+meas tran alternate_energy integ macro_power from=$&alternate_start to=$&alternate_stop
+meas tran repeat_energy integ macro_power from=$&repeat_start to=$&repeat_stop
+let e_alternate_fj = alternate_energy/reads*1e15
+let e_repeat_fj = repeat_energy/reads*1e15
+let repeat_to_alternate_pct = 100*repeat_energy/alternate_energy
+echo "e_alternate_fj = $&e_alternate_fj"
+echo "e_repeat_fj = $&e_repeat_fj"
+echo "repeat_to_alternate_pct = $&repeat_to_alternate_pct"
+quit
+.endc
+.end

@@ -1,0 +1,341 @@
+import dataclasses
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from outread import patterns, waves
+
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))
+import synthetic  # noqa: E402
+
+FUNCTION = patterns.BENCHES["function"]
+WALK = patterns.BENCHES["walk"]
+ACCESS = patterns.BENCHES["access"]
+
+
+def written(tmp_path, bench, traces, stop_ns):
+    (tmp_path / f"{bench.name}.waves").write_text(synthetic.text(traces, stop_ns))
+    return tmp_path
+
+
+def figures(bench, folder):
+    lines = []
+    values = dict(waves.score(bench, folder, report=lines.append))
+    return values, lines
+
+
+# sequences
+
+def test_function_holds_the_three_patterns():
+    plan = patterns.schedule(FUNCTION)
+    assert len(plan.cycles) - 1 == 96
+    assert [item.expected for item in plan.reads[:2]] == [0x5555 ^ 0xFFFF, 0x5555]
+    assert plan.reads[0].expected == patterns.checkerboard(0) == 0xAAAA
+    assert [item.expected for item in plan.reads[16:18]] == [0x5555, 0xAAAA]
+    assert [item.expected for item in plan.reads[32:]] == [1 << word for word in range(16)]
+
+
+def test_walk_reads_every_word_once_with_one_bit_each():
+    plan = patterns.schedule(WALK)
+    assert [item.address for item in plan.reads] == list(range(16))
+    assert [bin(item.expected).count("1") for item in plan.reads] == [1] * 16
+
+
+def test_reads_carry_the_inverse_on_d():
+    plan = patterns.schedule(FUNCTION)
+    for item in plan.reads:
+        assert plan.cycles[item.index].data == item.expected ^ 0xFFFF
+
+
+def test_flop_inputs_change_well_away_from_the_clock():
+    for bench in patterns.BENCHES.values():
+        if bench.launch != "flop":
+            continue
+        plan = patterns.schedule(bench)
+        for time, _ in plan.changes:
+            nearest = min(abs(time - edge) for edge in plan.clock_edges)
+            assert nearest >= 1.0, (bench.name, time)
+
+
+def test_access_moves_q_both_ways_and_switches_every_input_both_ways():
+    plan = patterns.schedule(ACCESS)
+    moves = [(item.previous >> 15 & 1, item.expected >> 15 & 1) for item in plan.reads if item.previous is not None]
+    assert all(before != after for before, after in moves)
+    far = [item for item in plan.reads if item.address == 15]
+    assert {item.expected >> 15 & 1 for item in far} == {0, 1}
+    for signal in ACCESS.signals:
+        levels = [cycle.level(signal) for cycle in plan.cycles]
+        steps = {(before, after) for before, after in zip(levels, levels[1:]) if before != after}
+        assert steps == {(0, 1), (1, 0)}, signal
+    for (time, _), edge in zip(plan.changes, plan.clock_edges):
+        assert edge - time == pytest.approx(patterns.T_SU_NS)
+
+
+def test_access_read_after_write_carries_the_opposite_data():
+    plan = patterns.schedule(ACCESS)
+    after_write = [item for item in plan.reads if plan.cycles[item.index - 1].kind == "write"]
+    assert after_write
+    for item in after_write:
+        assert plan.cycles[item.index].data == item.expected ^ 0xFFFF
+
+
+def test_energy_windows_flip_every_bit_or_none():
+    plan = patterns.schedule(patterns.BENCHES["energy"])
+    for start, stop, flips in (("alternate_start", "alternate_stop", 0xFFFF), ("repeat_start", "repeat_stop", 0)):
+        inside = [item for item in plan.reads if plan.marks[start] <= item.edge_ns < plan.marks[stop]]
+        assert len(inside) == patterns.ENERGY_READS
+        assert all(item.expected ^ item.previous == flips for item in inside)
+        assert len({plan.cycles[item.index].data for item in inside}) == 1
+
+
+def test_power_window_is_random_reads_and_writes_after_every_word():
+    plan = patterns.schedule(patterns.BENCHES["power"])
+    inside = [cycle for edge, cycle in zip(plan.edges, plan.cycles)
+              if plan.marks["power_start"] <= edge < plan.marks["power_stop"]]
+    assert len(inside) == patterns.POWER_CYCLES
+    assert sum(cycle.kind == "read" for cycle in inside) == patterns.POWER_CYCLES // 2
+    before = [cycle for edge, cycle in zip(plan.edges, plan.cycles) if edge < plan.marks["power_start"]]
+    assert sorted(cycle.address for cycle in before if cycle.kind == "write") == list(range(16))
+    assert all(item.expected is not None for item in plan.reads)
+
+
+def test_standby_sets_every_cell_and_flips_with_the_pattern():
+    text = patterns.stimulus_text("standby")
+    settings = {}
+    for line in text.splitlines():
+        if line.startswith(".ic"):
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                settings[node] = value
+    cells = [node for node in settings if node.endswith(".q)")]
+    assert len(cells) == 256
+    for node in cells:
+        assert {settings[node], settings[node[:-1] + "b)"]} == {"{vdd*abs(0-flipped)}", "{vdd*abs(1-flipped)}"}
+    assert settings["v(xdut.xcol0.xcell0.q)"] == "{vdd*abs(0-flipped)}"
+    assert settings["v(xdut.xcol1.xcell0.q)"] == "{vdd*abs(1-flipped)}"
+    for column in range(16):
+        assert settings[f"v(xdut.xcol{column}.rbl)"] == settings[f"v(xdut.xcol{column}.xcell0.q)"]
+        assert settings[f"v(xdut.xolat{column}.x)"] == settings[f"v(xdut.xcol{column}.xcell0.qb)"]
+
+
+def test_standby_state_is_a_checkerboard_and_its_inverse():
+    words, held, pins = patterns.standby_state(False)
+    flipped = patterns.standby_state(True)
+    assert words[0] == 0xAAAA and words[1] == 0x5555
+    assert (held, pins) == (words[0], words[15])
+    assert flipped[0] == [word ^ 0xFFFF for word in words]
+
+
+# stimulus
+
+def test_committed_stimulus_matches_its_generator():
+    assert patterns.stale_stimulus() == []
+
+
+def test_changed_or_missing_stimulus_is_found(tmp_path):
+    shutil.copytree(patterns.ROOT / patterns.STIMULUS_DIR, tmp_path / patterns.STIMULUS_DIR)
+    path = patterns.stimulus_path("walk", tmp_path)
+    path.write_text(path.read_text().replace("{vdd}", "1.2", 1))
+    patterns.stimulus_path("energy", tmp_path).unlink()
+    assert patterns.stale_stimulus(tmp_path) == ["walk", "energy"]
+
+
+def test_stimulus_says_it_is_generated():
+    for name in patterns.STIMULI:
+        first = patterns.stimulus_text(name).split("\n")[0]
+        assert first == f"* generated by python3 -m outread.patterns stimulus {name}; do not edit"
+
+
+# reads
+
+def test_clean_function_run_has_no_errors(tmp_path):
+    values, lines = figures(FUNCTION, written(tmp_path, FUNCTION, *synthetic.captured(FUNCTION)))
+    assert values == {"bit_errors": 0, "bits_checked": 48}
+    assert lines == []
+
+
+def test_wrong_bit_counts(tmp_path):
+    plan = patterns.schedule(FUNCTION)
+    one = next(number for number, item in enumerate(plan.reads) if item.expected >> 15 & 1)
+    zero = next(number for number, item in enumerate(plan.reads) if not item.expected >> 15 & 1)
+    traces = synthetic.captured(FUNCTION, {(one, 15): 0.0, (zero, 15): 1.2})
+    values, lines = figures(FUNCTION, written(tmp_path, FUNCTION, *traces))
+    assert values == {"bit_errors": 2, "bits_checked": 48}
+    assert len(lines) == 2
+
+
+def test_wrong_bit_in_one_column_of_the_macro(tmp_path):
+    traces = synthetic.captured(WALK, {(5, 5): 0.0, (7, 2): 1.2})
+    values, lines = figures(WALK, written(tmp_path, WALK, *traces))
+    assert values == {"bit_errors": 2, "bits_checked": 256}
+    assert "bit 5 is 0" in lines[0] and "bit 2 is 1" in lines[1]
+
+
+@pytest.mark.parametrize("volts", [0.37, 0.6, 0.83])
+def test_undecided_level_counts(tmp_path, volts):
+    traces = synthetic.captured(FUNCTION, {(0, 15): volts})
+    values, lines = figures(FUNCTION, written(tmp_path, FUNCTION, *traces))
+    assert values["bit_errors"] == 1
+    assert "undecided" in lines[0]
+
+
+@pytest.mark.parametrize("volts, errors", [(0.35, 0), (0.85, 1)])
+def test_levels_just_inside_the_rails_decide(tmp_path, volts, errors):
+    plan = patterns.schedule(FUNCTION)
+    number = next(index for index, item in enumerate(plan.reads) if not item.expected >> 15 & 1)
+    traces = synthetic.captured(FUNCTION, {(number, 15): volts})
+    values, _ = figures(FUNCTION, written(tmp_path, FUNCTION, *traces))
+    assert values["bit_errors"] == errors
+
+
+def test_read_of_a_word_never_written_counts(tmp_path):
+    bench = dataclasses.replace(FUNCTION, items=(patterns.write(0, 0x8000), patterns.read(3, 0), patterns.read(0, 0)))
+    values, lines = figures(bench, written(tmp_path, bench, *synthetic.captured(bench)))
+    assert values == {"bit_errors": 1, "bits_checked": 2}
+    assert "never written" in lines[0]
+
+
+# broken input
+
+def test_missing_folder_or_file_fails(tmp_path):
+    with pytest.raises(waves.ScoreError, match="missing"):
+        waves.score(FUNCTION, tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    traces, stop = synthetic.captured(FUNCTION)
+    del traces["v(qcap)"]
+    with pytest.raises(waves.ScoreError, match="no column v\\(qcap\\)"):
+        waves.score(FUNCTION, written(tmp_path, FUNCTION, traces, stop))
+
+
+def test_early_end_fails(tmp_path):
+    traces, stop = synthetic.captured(FUNCTION)
+    with pytest.raises(waves.ScoreError, match="ends at"):
+        waves.score(FUNCTION, written(tmp_path, FUNCTION, traces, stop - 3.0))
+
+
+@pytest.mark.parametrize("case", ["garbled_row", "short_row", "no_header", "not_finite", "backwards", "empty"])
+def test_garbled_file_fails(tmp_path, case):
+    shutil.copy(CASES / f"{case}.waves", tmp_path / "function.waves")
+    with pytest.raises(waves.ScoreError):
+        waves.score(FUNCTION, tmp_path)
+
+
+def test_unscored_bench_refuses(tmp_path):
+    with pytest.raises(waves.ScoreError, match="own figures"):
+        waves.score(patterns.BENCHES["power"], tmp_path)
+
+
+def test_command_fails_without_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert patterns.main(["score", "function"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "SIGNOFF_DIR" in captured.err
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    written(tmp_path, WALK, *synthetic.captured(WALK, {(0, 0): 0.6}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert patterns.main(["score", "walk"]) == 0
+    assert capsys.readouterr().out == "bit_errors = 1\nbits_checked = 256\n"
+
+
+def test_command_fails_on_a_broken_file(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "garbled_row.waves", tmp_path / "walk.waves")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert patterns.main(["score", "walk"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# access
+
+def test_access_times_from_known_edges(tmp_path):
+    values, lines = figures(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, rise_ns=0.9, fall_ns=0.6)))
+    assert float(values["t_access_rise_ns"]) == pytest.approx(0.9, abs=1e-3)
+    assert float(values["t_access_fall_ns"]) == pytest.approx(0.6, abs=1e-3)
+    assert float(values["t_access_ns"]) == pytest.approx(0.9, abs=1e-3)
+    assert values["bit_errors"] == 0 and values["bits_checked"] == len(patterns.schedule(ACCESS).reads)
+    assert float(values["t_su_applied_ns"]) == pytest.approx(patterns.T_SU_NS, abs=1e-4)
+    assert lines == []
+
+
+def test_access_worst_when_fall_is_slower(tmp_path):
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, rise_ns=0.55, fall_ns=1.3)))
+    assert float(values["t_access_rise_ns"]) == pytest.approx(0.55, abs=1e-3)
+    assert float(values["t_access_fall_ns"]) == pytest.approx(1.3, abs=1e-3)
+    assert float(values["t_access_ns"]) == pytest.approx(1.3, abs=1e-3)
+
+
+def test_access_takes_the_slowest_read(tmp_path):
+    plan = patterns.schedule(ACCESS)
+    rising = [number for number, item in enumerate(plan.reads) if item.previous is not None and item.expected & 0x8000]
+    traces = synthetic.access(ACCESS, rise_ns=0.7, fall_ns=0.6, slow={rising[-1]: 0.25, rising[0]: 0.1})
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *traces))
+    assert float(values["t_access_rise_ns"]) == pytest.approx(0.95, abs=1e-3)
+
+
+@pytest.mark.parametrize("on, off, worst", [(20.0, -35.0, 35.0), (-42.0, 12.0, 42.0), (8.0, 3.0, 8.0)])
+def test_wordline_skew_is_the_worst_magnitude(tmp_path, on, off, worst):
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, skew_on_ps=on, skew_off_ps=off)))
+    assert float(values["rwl_skew_ps"]) == pytest.approx(worst, abs=0.1)
+
+
+def test_setup_within_tolerance_is_printed(tmp_path):
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, late_input="a2", late_ps=8.0)))
+    assert float(values["t_su_applied_ns"]) == pytest.approx(patterns.T_SU_NS - 0.008, abs=1e-4)
+
+
+@pytest.mark.parametrize("late", [15.0, -15.0])
+def test_setup_off_by_more_than_tolerance_fails(tmp_path, late):
+    with pytest.raises(waves.ScoreError, match="input we"):
+        waves.score(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, late_input="we", late_ps=late)))
+
+
+def test_read_that_never_moves_q_fails(tmp_path):
+    plan = patterns.schedule(ACCESS)
+    number = next(index for index, item in enumerate(plan.reads) if item.previous is not None)
+    with pytest.raises(waves.ScoreError, match="never"):
+        waves.score(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, dead_read=number)))
+
+
+def test_access_counts_a_wrong_stored_bit(tmp_path):
+    traces, stop = synthetic.access(ACCESS)
+    wrong = synthetic.captured(ACCESS, {(5, 15): 0.6})[0]["v(qcap)"]
+    traces["v(qcap)"] = wrong
+    values, lines = figures(ACCESS, written(tmp_path, ACCESS, traces, stop))
+    assert values["bit_errors"] == 1
+
+
+def test_access_missing_wordline_probe_fails(tmp_path):
+    traces, stop = synthetic.access(ACCESS)
+    del traces[patterns.RWLB_PROBE]
+    with pytest.raises(waves.ScoreError, match="no column"):
+        waves.score(ACCESS, written(tmp_path, ACCESS, traces, stop))
+
+
+def test_access_extra_clock_edge_fails(tmp_path):
+    traces, stop = synthetic.access(ACCESS)
+    traces["v(clk)"].move(stop - 1.0, 1.2).move(stop - 0.5, 0.0)
+    with pytest.raises(waves.ScoreError, match="rises"):
+        waves.score(ACCESS, written(tmp_path, ACCESS, traces, stop))
+
+
+def test_calibration_run_holds_both_edges_of_every_input():
+    plan = patterns.schedule(ACCESS)
+    stop = patterns.calibration_stop(plan, ACCESS.signals)
+    for signal in ACCESS.signals:
+        levels = [0] + [cycle.level(signal) for cycle in plan.cycles]
+        edges = [(edge, after) for edge, before, after in zip(plan.clock_edges, levels, levels[1:]) if before != after]
+        first = {after: edge for edge, after in reversed(edges)}
+        assert set(first) == {0, 1}, signal
+        assert max(first.values()) + 1.0 < stop
+
+
+def test_calibration_needs_both_edges():
+    bench = dataclasses.replace(ACCESS, items=(patterns.write(1, 0xFFFF), patterns.read(1, 0)))
+    with pytest.raises(ValueError, match="both ways"):
+        patterns.calibration_stop(patterns.schedule(bench), bench.signals)
