@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/outread.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+LEAVES := cell latch predec rowdrv wdrv rx olat wlcap
+NETLISTS := $(LEAVES:%=build/netlist/outread_%.spice)
+
+CORNERS := tt ss_cold ff_hot sf_hot fs_hot
+
+.PHONY: all setup netlist generated typical corners mc check test clean
+
+all: netlist
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/netlist/outread_%.spice: xschem/outread_%.sch
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt outread_$* ' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+generated: setup
+	$(PYTHON) spice/gen_netlists.py --check
+	$(PYTHON) -m outread.patterns check
+
+typical: netlist generated
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+corners: netlist generated
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) function --corner $$corner || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) function --corner ss_cold --at temp=105
+
+mc: netlist setup
+	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300
+	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+check: test netlist generated
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
