@@ -1,0 +1,122 @@
+# Outread
+
+Outread is a 256-bit hard SRAM macro, 16 words of 16 bits with one synchronous read/write port,
+for the lookup and flow tables of a network switch. It is built in IHP SG13G2 on sg13_lv MOS
+at 1.2 V (1.08 to 1.32 V, -40 to 105 C). Its bitcell is a non-precharging single-read-bitline
+10T cell: a cross-coupled pair written differentially through two NMOS accesses on WBL and WBLB,
+and a read inverter that drives one read bitline (RBL) through a transmission gate on RWL and
+RWLB. A read never touches the storage nodes, and RBL is not precharged. It is held between
+reads by the receiver's weak bus holder and moves only when the data read differs from the last,
+so repeated data costs almost no bitline energy.
+
+```
+ A,CE,WE,D --> ctrl: 22 input latches, clock buffer --ENR/ENW--> rowdec --WWL,RWL,RWLB (16 rows)--+
+                 | D latched                                                                      v
+                 +-------------> wdrv -- WBL,WBLB --> column: 16 x cell on WBL/WBLB/RBL --> rx + holder --> olat --> Q
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine and run the work:
+
+```
+make typical     # the pattern set written and read at tt on transistors
+make test        # the project's tests (pytest)
+```
+
+The following tools must be on the machine: ngspice 45, xschem, the IHP SG13G2 PDK under
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command. Only a
+last line of `SIGNOFF PASS` from `signoff run signoff/outread.toml` is signed off. `SIGNOFF OPEN`
+means that every failing item is on the pending list `signoff/pending`.
+
+| target | what it does |
+|---|---|
+| `make typical` | netlists the schematics and runs the function bench at tt |
+| `make corners` | the function bench at the five corners and at ss, 1.08 V, 105 C |
+| `make mc` | the write-margin and hold-SNM benches with 300 mismatch samples |
+| `make check` | what CI runs: the tests, the generated-file checks and `signoff run` |
+| `make netlist` | the leaf schematics to `build/netlist/` |
+
+`.ci/run` installs the Python packages of `requirements.txt`, runs `make test`, builds the
+netlists, checks the generated files and runs `signoff run` on `signoff/outread.toml`. It prints
+the pending list and its own wall time.
+
+## Ports and timing
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | one operation a cycle, 200 MHz, duty 45 to 55 % |
+| CE | in | chip enable; CE = 0 is a no-operation and fires no wordline |
+| WE | in | 1 writes D to A, 0 reads A to Q |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data; changes only on a read and holds until the next read |
+| VDD | supply | periphery |
+| VDDA | supply | the 256 cells; VDDA = VDD |
+| VSS | supply | ground |
+
+CE, WE, A and D pass transparent input latches that close at CLK rising. The operation runs
+while CLK is high: ENR and ENW are CLK gated by the latched CE and WE, so rows are
+break-before-make and the read window is the high phase. The output latch is transparent while
+ENR is high and closes when ENR falls. The input latches reopen only after every wordline is
+low, because their enable is not-CLK gated by a replica wordline driven from ENR and ENW.
+Inputs must be stable from t_su before CLK rising until the latches close; t_su covers the A,
+CE, WE and D paths at every corner.
+
+## Blocks
+
+| block | view | file |
+|---|---|---|
+| cell | xschem | `xschem/outread_cell.sch` |
+| input latch | xschem | `xschem/outread_latch.sch` |
+| predecoder | xschem | `xschem/outread_predec.sch` |
+| row driver | xschem | `xschem/outread_rowdrv.sch` |
+| write driver | xschem | `xschem/outread_wdrv.sch` |
+| receiver and bus holder | xschem | `xschem/outread_rx.sch` |
+| output latch | xschem | `xschem/outread_olat.sch` |
+| wordline load of one cell | xschem | `xschem/outread_wlcap.sch` |
+| row decoder | SPICE | `spice/outread_rowdec.spice` |
+| control | SPICE | `spice/outread_ctrl.spice` |
+| column, slice, macro | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_column.spice`, `spice/outread_slice.spice`, `spice/outread_macro.spice` |
+
+Wire loads are the PDK's `cparasitic`, at 0.2 fF per um of line over a planned cell pitch of
+3.6 um along a wordline and 3.0 um along a bitline: 11.5 fF on each wordline and 9.6 fF on
+each bitline. The slice holds the control block, the row decoder, the far-end column (bit 15)
+with its output latch, the wordline load of the other 15 columns on every row
+(`outread_wlcap`), and the other 15 output latches and the full-width wire on ENR.
+
+## Verification
+
+The benches are plain ngspice decks in `benches/`, run through `signoff/outread.toml`. Every
+bench drives its inputs through PDK standard cells with real edges and runs at its corner's
+supply. The transient benches take their stimulus from `benches/stimulus/`, which
+`python3 -m outread.patterns stimulus BENCH` writes, and are scored by the post script
+`python3 -m outread.patterns score BENCH`. The DC margin benches are scored by
+`python3 -m outread.margins`.
+
+| bench | circuit | figures |
+|---|---|---|
+| function | slice from a supply ramp: checkerboard, inverse and walking one, 96 cycles at 200 MHz, inputs launched by flip-flops on CLK rising | bit_errors, bits_checked |
+| walk | macro: walking one written to every word and read back on all 16 outputs | bit_errors, bits_checked |
+| access | slice: every input switched exactly t_su before CLK rising, far row read both ways | t_access_ns, rise, fall, rwl_skew_ps, bit_errors |
+| bwm, hsnm, ncurve | cell in DC | bwm_mv; hsnm_mv; svnm_mv, sinm_ua, wtv_mv, wti_ua |
+| standby | macro, states set by writes, clock stopped | i_array_ua, i_macro_ua |
+| power | macro, random reads and writes at 200 MHz | p_avg_uw |
+| energy | macro, alternating against repeated data | repeat_to_alternate_pct |
+
+Rows that are not met yet, and every part of the specification that is not built yet, are
+listed in `signoff/pending` with their best figure or their reason. The project's review of the
+plan is in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+
+## References
+
+- M. U. Mohammed, "Novel Non Precharging Single Bitline 8T Static Random Access Memory",
+  M.S. thesis, University of Missouri-Kansas City, 2016: chapter 2.4 (the non-precharge
+  single-ended cell), chapter 5.2 (N-curve figures) and chapter 5.3 (bitline write margin).
+- P. Kavitha Reddy, T. Vasudeva Reddy, K. Madhava Rao, "Design, Simulation & Comparison of
+  Novel TG8T SRAM with Traditional SRAM Design", Open Access International Journal of Science
+  & Engineering: the transmission-gate read access.
