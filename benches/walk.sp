@@ -10,31 +10,31 @@ vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vvdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
 
-* clock and launch flip-flops
+* clock and input buffers
 xclock clk clk_src vddb 0 sg13g2_buf_8
 xreset reset_b vddb 0 sg13g2_tiehi
-xlaunch_ce ce clk ce_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_we we clk we_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_a0 a0 clk a0_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_a1 a1 clk a1_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_a2 a2 clk a2_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_a3 a3 clk a3_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d0 d0 clk d0_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d1 d1 clk d1_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d2 d2 clk d2_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d3 d3 clk d3_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d4 d4 clk d4_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d5 d5 clk d5_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d6 d6 clk d6_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d7 d7 clk d7_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d8 d8 clk d8_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d9 d9 clk d9_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d10 d10 clk d10_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d11 d11 clk d11_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d12 d12 clk d12_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d13 d13 clk d13_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d14 d14 clk d14_src reset_b vddb 0 sg13g2_dfrbpq_1
-xlaunch_d15 d15 clk d15_src reset_b vddb 0 sg13g2_dfrbpq_1
+xdrive_ce ce ce_src vddb 0 sg13g2_buf_1
+xdrive_we we we_src vddb 0 sg13g2_buf_1
+xdrive_a0 a0 a0_src vddb 0 sg13g2_buf_1
+xdrive_a1 a1 a1_src vddb 0 sg13g2_buf_1
+xdrive_a2 a2 a2_src vddb 0 sg13g2_buf_1
+xdrive_a3 a3 a3_src vddb 0 sg13g2_buf_1
+xdrive_d0 d0 d0_src vddb 0 sg13g2_buf_1
+xdrive_d1 d1 d1_src vddb 0 sg13g2_buf_1
+xdrive_d2 d2 d2_src vddb 0 sg13g2_buf_1
+xdrive_d3 d3 d3_src vddb 0 sg13g2_buf_1
+xdrive_d4 d4 d4_src vddb 0 sg13g2_buf_1
+xdrive_d5 d5 d5_src vddb 0 sg13g2_buf_1
+xdrive_d6 d6 d6_src vddb 0 sg13g2_buf_1
+xdrive_d7 d7 d7_src vddb 0 sg13g2_buf_1
+xdrive_d8 d8 d8_src vddb 0 sg13g2_buf_1
+xdrive_d9 d9 d9_src vddb 0 sg13g2_buf_1
+xdrive_d10 d10 d10_src vddb 0 sg13g2_buf_1
+xdrive_d11 d11 d11_src vddb 0 sg13g2_buf_1
+xdrive_d12 d12 d12_src vddb 0 sg13g2_buf_1
+xdrive_d13 d13 d13_src vddb 0 sg13g2_buf_1
+xdrive_d14 d14 d14_src vddb 0 sg13g2_buf_1
+xdrive_d15 d15 d15_src vddb 0 sg13g2_buf_1
 
 xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda 0 outread_macro
 

@@ -17,6 +17,7 @@ RAMP_NS = 2.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 LAUNCH_LEAD_NS = 1.5
+BUFFER_DELAY_NS = 0.3
 
 POWER_SEED = 7
 POWER_CYCLES = 32
@@ -50,11 +51,6 @@ class Cycle:
         if signal[0] == "a":
             return self.address >> int(signal[1:]) & 1
         return self.data >> int(signal[1:]) & 1
-
-
-@dataclasses.dataclass(frozen=True)
-class Pause:
-    ns: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -234,13 +230,13 @@ BENCHES = {
     bench.name: bench for bench in (
         Bench("function", "slice", "flop", tuple(function_items()), True,
               "checkerboard, inverse and walking one on the slice"),
-        Bench("walk", "macro", "flop", tuple(walk_items()), True,
+        Bench("walk", "macro", "buffer", tuple(walk_items()), True,
               "walking one on the whole macro"),
         Bench("access", "slice", "pins", tuple(access_items()), True,
               "far row read both ways with every input at t_su"),
-        Bench("power", "macro", "flop", tuple(power_items()), False,
+        Bench("power", "macro", "buffer", tuple(power_items()), False,
               f"{POWER_CYCLES} random reads and writes after a write of every word"),
-        Bench("energy", "macro", "flop", tuple(energy_items()), False,
+        Bench("energy", "macro", "buffer", tuple(energy_items()), False,
               "alternating against repeated read data", (("energy_reads", ENERGY_READS),)),
     )
 }
@@ -278,31 +274,29 @@ def schedule(bench):
 
     With launch "flop" the inputs come from flip-flops on CLK, so a cycle's inputs are
     captured one edge ahead and the source changes LAUNCH_LEAD_NS before that edge. With
-    launch "pins" the sources switch T_SU_NS ahead of the cycle's own edge.
+    launch "buffer" they come through buffers and the source changes BUFFER_DELAY_NS after
+    that edge, as a flip-flop's output would. With launch "pins" the sources switch T_SU_NS
+    ahead of the cycle's own edge.
     """
     cycles, edges, marks = [], [], {}
-    pause = 0.0
-    previous_edge = FIRST_EDGE_NS if bench.launch == "flop" else FIRST_EDGE_NS - PERIOD_NS
+    launched = bench.launch in ("flop", "buffer")
+    previous_edge = FIRST_EDGE_NS if launched else FIRST_EDGE_NS - PERIOD_NS
     for item in bench.items:
-        if isinstance(item, Pause):
-            pause += item.ns
-        elif isinstance(item, Mark):
+        if isinstance(item, Mark):
             marks[item.name] = previous_edge + PERIOD_NS + item.offset_ns
         else:
-            previous_edge += PERIOD_NS + pause
-            pause = 0.0
+            previous_edge += PERIOD_NS
             cycles.append(item)
             edges.append(previous_edge)
-    if pause:
-        raise ValueError(f"{bench.name}: a pause must be followed by a cycle")
 
     last = cycles[-1]
     cycles.append(nop(last.address, last.data))
     edges.append(edges[-1] + PERIOD_NS)
 
-    if bench.launch == "flop":
+    if launched:
         clock_edges = (FIRST_EDGE_NS, *edges)
-        changes = [(launch - LAUNCH_LEAD_NS, cycle) for launch, cycle in zip(clock_edges, cycles)]
+        offset = -LAUNCH_LEAD_NS if bench.launch == "flop" else BUFFER_DELAY_NS
+        changes = [(launch + offset, cycle) for launch, cycle in zip(clock_edges, cycles)]
     else:
         clock_edges = tuple(edges)
         changes = [(edge - T_SU_NS, cycle) for edge, cycle in zip(edges, cycles)]
