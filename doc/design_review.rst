@@ -23,7 +23,7 @@ and stands in ``signoff/pending``.
      - The input latches open on not-CLK gated by a replica wordline driven from ENR and ENW,
        so they open only after every wordline is low. Benches launch inputs from kit
        flip-flops on CLK rising.
-     - ``function`` at every corner (hold case), ``walk`` at every corner. The crossing run at
+     - ``function`` at every corner, inputs from flip-flops (hold case). The crossing run at
        ff, 1.32 V, -40 C is not run yet (pending).
    * - R2
      - An address that just meets the latch setup reached the predecoded lines after ENR rose,
@@ -114,7 +114,8 @@ and stands in ``signoff/pending``.
      - The setup time covered only the address. A WE that falls just inside the setup time
        could reach the ENR/ENW gating after CLK and cut a write pulse into the row being read.
      - serious
-     - t_su is the worst of the A, CE, WE and D paths including latch setup, with CE and WE
-       settled before CLK reaches the ENR/ENW gates.
+     - The case held. With 0.30 ns, a slice run at ss_cold left the latched write select 23 ps
+       ahead of the clock at the ENW gate. t_su is now 0.40 ns, set by the WE path, with CE
+       and WE settled before the clock reaches the ENR/ENW gates.
      - ``access`` at every corner switches all inputs exactly t_su before CLK rising, with a
        write to read change, and checks every read (row ``setup_bit_errors``).
