@@ -1,4 +1,6 @@
 outread standby: macro current with the clock stopped, every state set, checkerboard and its inverse
+* the default sparse solver spends most of a run refactoring at -40 C, so use KLU
+.option klu
 .include $ROOT/spice/outread_ctrl.spice
 .include $ROOT/spice/outread_rowdec.spice
 .include $ROOT/spice/outread_column.spice
