@@ -43,8 +43,8 @@ typical: netlist generated
 corners: netlist generated
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) function --corner $$corner || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) walk --corner $$corner || exit 1; \
 	done
-	$(SIGNOFF) sim $(CONFIG) function --corner ss_cold --at temp=105
 
 mc: netlist setup
 	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300

@@ -107,8 +107,9 @@ and stands in ``signoff/pending``.
        8 and 10). The one-column function bench gives aliased rows equal data, so it passes,
        and the macro runs measured only current, so swapped or open columns passed too.
      - serious
-     - A walking one written to all 16 words of the whole macro and read back on all 16
-       outputs, so every word holds a different value.
+     - The case held. With that predecoder in a copy of the design, ``function`` at tt read no
+       error and ``walk`` read 14. The walking one is now written to all 16 words of the whole
+       macro and read back on all 16 outputs, so every word holds a different value.
      - ``walk`` at every corner (row ``macro_bit_errors``).
    * - S2
      - The setup time covered only the address. A WE that falls just inside the setup time

@@ -1,13 +1,21 @@
 Simulation time of the transient benches
 ========================================
 
-With ``reltol=1e-4`` a slice cycle took about 2.5 times longer than with ``reltol=1e-3``, and
-on the column the access time moved by less than 1 % between the two at a 50 ps step. At
-``reltol=1e-3`` the whole slice still took about 70 ms a time point, almost all of it in
-device evaluation, so the function bench (96 cycles) needed about 13 minutes of CPU at tt and
-the sum of all runs was close to the CI budget.
+With ``reltol=1e-4`` a slice cycle took about 2.5 times longer than with the default
+``reltol=1e-3``, and on the column the access time moved by less than 1 % between the two at a
+50 ps step. The configuration uses ``method=gear`` with the default tolerances. At those
+settings a slice time point costs about 70 ms at tt, almost all of it in device evaluation.
 
-The configuration uses ``method=gear reltol=2e-3``. A 30 ns slice run at tt took about 20 %
-less CPU than at ``reltol=1e-3``, and Q crossed half supply 10 ps later (2 % of that delay).
+Two further steps failed. With ``reltol=2e-3`` a slice run took about 20 % less CPU, but the
+function bench at tt, 105 C, and the power bench at tt stopped with a time step too small in the
+bench's clock buffer, so the setting was dropped. At ss_cold every run took two to three times
+as long as at tt with the same number of time points and iterations. The default sparse solver
+spent half of a 12 ns slice run refactoring the matrix (15.3 s against 0.76 s at tt), since the
+tiny conductances at -40 C upset its pivot choice. With ``.option klu`` in the transient decks
+the factoring took 0.35 s and the waveforms matched the sparse solver's. The DC cell benches keep
+the default solver.
+
 The standby bench sets every state with ``.ic`` instead of writing the array, which cut its run
-from more than 10 minutes to under 4.
+from more than 10 minutes to under 4, and the macro benches other than function drive their
+inputs through buffers instead of flip-flops, which shortened the walking-one run at tt from
+697 s to 608 s of CPU.

@@ -17,7 +17,42 @@ so repeated data costs almost no bitline energy.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic view, with estimated wire loads, and from one run of
+`signoff run signoff/outread.toml` (the CI run) unless the row says otherwise. No layout is
+drawn yet, so no figure is from an extracted netlist. Limits are the specification's. The
+column "ss 105" is ss at 1.08 V and 105 C.
+
+| figure | limit | tt | ss_cold | ss 105 | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|
+| bit errors, function bench (slice, 48 bits read) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors, walking one on the macro (256 bits read) | 0 | 0 | 0 | | 0 | 0 | 0 |
+| bit errors, every input at t_su (access bench, 10 reads) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access, CLK to Q, worst edge (ns) | 4.0 at ss_cold | 1.251 | 2.202 | 2.047 | 0.904 | 1.610 | 1.569 |
+| RWL to RWLB skew, far column (ps) | | 13.4 | 8.3 | 15.0 | 14.9 | 19.5 | 15.7 |
+| bitline write margin, mean - 3 sigma of 30 samples (mV) | 120 min at ss_cold | | 288.1 | | | | |
+| hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | 150 min at ff_hot | | | | 327.1 | | |
+| standby current, array (uA) | 1.0 at ff_hot | | | | 0.806 | | |
+| standby current, whole macro (uA) | | | | | 2.81 | | |
+| average power, 200 MHz, random reads and writes (uW) | 400 at tt | 202.3 | | | | | |
+| read energy, alternating data (fJ a read) | | 1281 | 986 | | 1758 | 1031 | 1028 |
+| read energy, repeated data (fJ a read) | | 574 | 455 | | 752 | 466 | 462 |
+| repeated over alternating read energy (%) | 40 (stretch) | 44.8 | 46.2 | | 42.8 | 45.2 | 44.9 |
+
+The N-curve of the cell is not judged by a row and was run alone with
+`signoff sim signoff/outread.toml ncurve --corner CORNER`:
+
+| corner | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
+|---|---|---|---|---|
+| tt | 410 | 71.1 | 627 | -4.01 |
+| ss_cold | 416 | 52.5 | 548 | -2.89 |
+| ff_hot | 394 | 45.8 | 691 | -4.23 |
+
+The stretch energy ratio is missed, and the design's own targets are missed in the read path.
+A scratch run of the slice at tt gave CLK to ENR 0.21 ns (target 0.25), ENR to the far RWL
+0.23 ns (target 0.12), RWL to the receiver output 0.58 to 0.60 ns and receiver to Q 0.15 to
+0.21 ns (targets 0.40 and 0.12), so access is 1.25 ns against a 1.0 ns target at tt and 2.20 ns
+against 2.0 ns at ss_cold, well inside the 4.0 ns limit. Standby is 0.81 uA against a 0.6 uA
+target. Unmet rows and parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -36,7 +71,7 @@ means that every failing item is on the pending list `signoff/pending`.
 | target | what it does |
 |---|---|
 | `make typical` | netlists the schematics and runs the function bench at tt |
-| `make corners` | the function bench at the five corners and at ss, 1.08 V, 105 C |
+| `make corners` | the function and walk benches at the five corners, and at ss, 1.08 V, 105 C |
 | `make mc` | the write-margin and hold-SNM benches with 300 mismatch samples |
 | `make check` | what CI runs: the tests, the generated-file checks and `signoff run` |
 | `make netlist` | the leaf schematics to `build/netlist/` |
@@ -64,8 +99,18 @@ while CLK is high: ENR and ENW are CLK gated by the latched CE and WE, so rows a
 break-before-make and the read window is the high phase. The output latch is transparent while
 ENR is high and closes when ENR falls. The input latches reopen only after every wordline is
 low, because their enable is not-CLK gated by a replica wordline driven from ENR and ENW.
-Inputs must be stable from t_su before CLK rising until the latches close; t_su covers the A,
-CE, WE and D paths at every corner.
+
+| timing | value | set by |
+|---|---|---|
+| setup, CE, WE, A and D to CLK rising (t_su) | 0.40 ns | the WE path to the ENW gate at ss, 1.08 V |
+| hold after CLK rising | not characterised yet | the latches close about 60 ps after CLK rising at tt |
+| read window | CLK high | ENR is high while CLK is high |
+
+The setup time covers the A, CE, WE and D paths at every corner. With every input switched
+0.30 ns before CLK at ss_cold, the latched write select settled only 23 ps ahead of the clock at
+the ENW gate, and the predecoded address 111 ps ahead of ENR (scratch runs of the slice,
+schematic). The 0.40 ns setup time adds 100 ps to both. The function bench launches every input
+from a kit flip-flop on CLK rising, which is the hold case.
 
 ## Blocks
 
@@ -80,7 +125,7 @@ CE, WE and D paths at every corner.
 | output latch | xschem | `xschem/outread_olat.sch` |
 | wordline load of one cell | xschem | `xschem/outread_wlcap.sch` |
 | row decoder | SPICE | `spice/outread_rowdec.spice` |
-| control | SPICE | `spice/outread_ctrl.spice` |
+| control | SPICE, with PDK standard cells for the clock buffer and the enable gates | `spice/outread_ctrl.spice` |
 | column, slice, macro | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_column.spice`, `spice/outread_slice.spice`, `spice/outread_macro.spice` |
 
 Wire loads are the PDK's `cparasitic`, at 0.2 fF per um of line over a planned cell pitch of
@@ -92,8 +137,10 @@ with its output latch, the wordline load of the other 15 columns on every row
 ## Verification
 
 The benches are plain ngspice decks in `benches/`, run through `signoff/outread.toml`. Every
-bench drives its inputs through PDK standard cells with real edges and runs at its corner's
-supply. The transient benches take their stimulus from `benches/stimulus/`, which
+bench drives its inputs through PDK standard cells with real edges, loads each Q with a PDK
+flip-flop and 10 fF, and runs at its corner's supply. The function bench launches its inputs
+from flip-flops on CLK rising. The other macro benches drive them through buffers whose sources
+switch 0.3 ns after CLK rising, which keeps their run time down. The transient benches take their stimulus from `benches/stimulus/`, which
 `python3 -m outread.patterns stimulus BENCH` writes, and are scored by the post script
 `python3 -m outread.patterns score BENCH`. The DC margin benches are scored by
 `python3 -m outread.margins`.
@@ -102,9 +149,9 @@ supply. The transient benches take their stimulus from `benches/stimulus/`, whic
 |---|---|---|
 | function | slice from a supply ramp: checkerboard, inverse and walking one, 96 cycles at 200 MHz, inputs launched by flip-flops on CLK rising | bit_errors, bits_checked |
 | walk | macro: walking one written to every word and read back on all 16 outputs | bit_errors, bits_checked |
-| access | slice: every input switched exactly t_su before CLK rising, far row read both ways | t_access_ns, rise, fall, rwl_skew_ps, bit_errors |
+| access | slice: CE, WE, A and D switched exactly t_su before CLK rising, far row read both ways | t_access_ns, rise, fall, rwl_skew_ps, bit_errors |
 | bwm, hsnm, ncurve | cell in DC | bwm_mv; hsnm_mv; svnm_mv, sinm_ua, wtv_mv, wti_ua |
-| standby | macro, states set by writes, clock stopped | i_array_ua, i_macro_ua |
+| standby | macro, every cell, RBL and output latch set by `.ic`, clock stopped, 25 ns settled, 15 ns averaged, checkerboard and its inverse | i_array_ua, i_macro_ua |
 | power | macro, random reads and writes at 200 MHz | p_avg_uw |
 | energy | macro, alternating against repeated data | repeat_to_alternate_pct |
 
