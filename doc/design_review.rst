@@ -95,8 +95,11 @@ and stands in ``signoff/pending``.
        corner.
      - serious
      - Wordline loads are the four gate-connected devices of a cell (``outread_wlcap``), the
-       walking one is 32 cycles, energy uses 2 x 8 reads, and each bench has a CPU budget.
-     - the CI wall time that ``.ci/run`` prints.
+       walking one is 32 cycles, energy uses 2 x 8 reads, each bench has a CPU budget, and the
+       transient benches use KLU, without which every run at -40 C took two to three times
+       longer.
+     - the CI wall time that ``.ci/run`` prints. The function, access, power and energy benches
+       are still over their CPU budgets (pending).
    * - R12
      - The slice loaded ENR with one output latch instead of 16, so access read fast.
      - minor

@@ -14,7 +14,7 @@ C {opin.sym} -600 -340 0 0 {name=p3 lab=Q}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -220 0 0 {name=MEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small: keeps this latch's load on ENR near 1.5 fF} -340 -250 0 0 0.15 0.15 {}
+T {small, to keep the load on ENR near 1.5 fF a latch} -340 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 -250 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -220 0 0 {name=l2 lab=ENR}
 C {lab_pin.sym} -360 -190 0 0 {name=l3 lab=ENRB}
@@ -26,7 +26,7 @@ C {lab_pin.sym} -400 -120 0 0 {name=l6 lab=ENR}
 C {lab_pin.sym} -360 -90 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -360 -120 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=MTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {passes a falling RXO into X within 30 ps} -40 -150 0 0 0.15 0.15 {}
+T {passes a falling RXO} -40 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 -150 0 0 {name=l9 lab=RXO}
 C {lab_pin.sym} -100 -120 0 0 {name=l10 lab=ENR}
 C {lab_pin.sym} -60 -90 0 0 {name=l11 lab=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} -100 -20 0 0 {name=l14 lab=ENRB}
 C {lab_pin.sym} -60 10 0 0 {name=l15 lab=X}
 C {lab_pin.sym} -60 -20 0 0 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MFP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum: only the keeper's gates} 260 -250 0 0 0.15 0.15 {}
+T {minimum, drives only the keeper gates} 260 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -250 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 200 -220 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 240 -190 0 0 {name=l19 lab=QI}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 200 260 0 0 {name=l38 lab=QI}
 C {lab_pin.sym} 240 290 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 240 260 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -220 0 0 {name=MQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {a kit flip-flop input and 10 fF in about 60 ps} 560 -250 0 0 0.15 0.15 {}
+T {sized for a kit flip-flop input and 10 fF} 560 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 -250 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 500 -220 0 0 {name=l42 lab=X}
 C {lab_pin.sym} 540 -190 0 0 {name=l43 lab=Q}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {2 to 4 predecoder: P0 = !A1 !A0, P1 = !A1 A0, P2 = A1 !A0, P3 = A1 A0} -420 -340 0 0 0.3 0.3 {}
+T {2 to 4 predecoder, P0 = !A1 !A0, P1 = !A1 A0, P2 = A1 !A0, P3 = A1 A0} -420 -340 0 0 0.3 0.3 {}
 T {each line drives 8 NAND3 inputs of 4 row drivers and 48 um of wire, about 20 fF} -420 -310 0 0 0.15 0.15 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=A0}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=A1}
@@ -16,13 +16,13 @@ C {iopin.sym} -600 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=VSS}
 T {address complements} -420 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -60 0 0 {name=MCP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives two NAND2 inputs; twice the NMOS for equal edges} -340 -90 0 0 0.15 0.15 {}
+T {twice the NMOS for equal edges} -340 -90 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -60 0 0 {name=l2 lab=A0}
 C {lab_pin.sym} -360 -30 0 0 {name=l3 lab=A0B}
 C {lab_pin.sym} -360 -60 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 40 0 0 {name=MCN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two NAND2 inputs, about 3 fF} -340 10 0 0 0.15 0.15 {}
+T {half of MCP0} -340 10 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 10 0 0 {name=l5 lab=A0B}
 C {lab_pin.sym} -400 40 0 0 {name=l6 lab=A0}
 C {lab_pin.sym} -360 70 0 0 {name=l7 lab=VSS}
@@ -53,7 +53,7 @@ C {lab_pin.sym} -100 40 0 0 {name=l006 lab=A1B}
 C {lab_pin.sym} -60 70 0 0 {name=l007 lab=N0}
 C {lab_pin.sym} -60 40 0 0 {name=l008 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 140 0 0 {name=MNN0A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of two: twice the width of a single pull-down} -40 110 0 0 0.15 0.15 {}
+T {stack of two at twice the width of a single pull-down} -40 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 110 0 0 {name=l009 lab=N0}
 C {lab_pin.sym} -100 140 0 0 {name=l010 lab=A0B}
 C {lab_pin.sym} -60 170 0 0 {name=l011 lab=S0}
@@ -65,7 +65,7 @@ C {lab_pin.sym} -100 240 0 0 {name=l014 lab=A1B}
 C {lab_pin.sym} -60 270 0 0 {name=l015 lab=VSS}
 C {lab_pin.sym} -60 240 0 0 {name=l016 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 70 340 0 0 {name=MDP0 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {line driver: 20 fF in about 40 ps} 110 310 0 0 0.15 0.15 {}
+T {line driver sized for about 20 fF} 110 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 90 310 0 0 {name=l017 lab=VDD}
 C {lab_pin.sym} 50 340 0 0 {name=l018 lab=N0}
 C {lab_pin.sym} 90 370 0 0 {name=l019 lab=P0}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 200 40 0 0 {name=l106 lab=A1B}
 C {lab_pin.sym} 240 70 0 0 {name=l107 lab=N1}
 C {lab_pin.sym} 240 40 0 0 {name=l108 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 140 0 0 {name=MNN1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of two: twice the width of a single pull-down} 260 110 0 0 0.15 0.15 {}
+T {stack of two at twice the width of a single pull-down} 260 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 110 0 0 {name=l109 lab=N1}
 C {lab_pin.sym} 200 140 0 0 {name=l110 lab=A0}
 C {lab_pin.sym} 240 170 0 0 {name=l111 lab=S1}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 200 240 0 0 {name=l114 lab=A1B}
 C {lab_pin.sym} 240 270 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 240 240 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 370 340 0 0 {name=MDP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {line driver: 20 fF in about 40 ps} 410 310 0 0 0.15 0.15 {}
+T {line driver sized for about 20 fF} 410 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 390 310 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 350 340 0 0 {name=l118 lab=N1}
 C {lab_pin.sym} 390 370 0 0 {name=l119 lab=P1}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 500 40 0 0 {name=l206 lab=A1}
 C {lab_pin.sym} 540 70 0 0 {name=l207 lab=N2}
 C {lab_pin.sym} 540 40 0 0 {name=l208 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 140 0 0 {name=MNN2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of two: twice the width of a single pull-down} 560 110 0 0 0.15 0.15 {}
+T {stack of two at twice the width of a single pull-down} 560 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 110 0 0 {name=l209 lab=N2}
 C {lab_pin.sym} 500 140 0 0 {name=l210 lab=A0B}
 C {lab_pin.sym} 540 170 0 0 {name=l211 lab=S2}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 500 240 0 0 {name=l214 lab=A1}
 C {lab_pin.sym} 540 270 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 540 240 0 0 {name=l216 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 670 340 0 0 {name=MDP2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {line driver: 20 fF in about 40 ps} 710 310 0 0 0.15 0.15 {}
+T {line driver sized for about 20 fF} 710 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 690 310 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 650 340 0 0 {name=l218 lab=N2}
 C {lab_pin.sym} 690 370 0 0 {name=l219 lab=P2}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 800 40 0 0 {name=l306 lab=A1}
 C {lab_pin.sym} 840 70 0 0 {name=l307 lab=N3}
 C {lab_pin.sym} 840 40 0 0 {name=l308 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 140 0 0 {name=MNN3A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of two: twice the width of a single pull-down} 860 110 0 0 0.15 0.15 {}
+T {stack of two at twice the width of a single pull-down} 860 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 110 0 0 {name=l309 lab=N3}
 C {lab_pin.sym} 800 140 0 0 {name=l310 lab=A0}
 C {lab_pin.sym} 840 170 0 0 {name=l311 lab=S3}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 800 240 0 0 {name=l314 lab=A1}
 C {lab_pin.sym} 840 270 0 0 {name=l315 lab=VSS}
 C {lab_pin.sym} 840 240 0 0 {name=l316 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 970 340 0 0 {name=MDP3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {line driver: 20 fF in about 40 ps} 1010 310 0 0 0.15 0.15 {}
+T {line driver sized for about 20 fF} 1010 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 990 310 0 0 {name=l317 lab=VDD}
 C {lab_pin.sym} 950 340 0 0 {name=l318 lab=N3}
 C {lab_pin.sym} 990 370 0 0 {name=l319 lab=P3}

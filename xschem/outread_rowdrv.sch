@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {one row driver: WWL = PA PB ENW; RWL = PA PB ENR and RWLB its complement, matched in delay} -420 -340 0 0 0.3 0.3 {}
+T {row driver with WWL = PA PB ENW, RWL = PA PB ENR and RWLB its complement at matched delay} -420 -340 0 0 0.3 0.3 {}
 T {WWL drives 32 access gates and 58 um of wire, RWL and RWLB 16 pass-gate halves and 58 um each, about 20 fF a line} -420 -310 0 0 0.15 0.15 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=PA}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=PB}
@@ -15,9 +15,9 @@ C {opin.sym} -600 -250 0 0 {name=p6 lab=RWL}
 C {opin.sym} -600 -220 0 0 {name=p7 lab=RWLB}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 -160 0 0 {name=p9 lab=VSS}
-T {write select NAND3; enable on top, nearest the output, since it arrives last} -420 -120 0 0 0.2 0.2 {}
+T {write select NAND3 with the enable nearest the output, since it arrives last} -420 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -40 0 0 {name=MWPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small: a NAND3 pull-up only resets one inverter input; keeps the predecoded load low} -340 -70 0 0 0.15 0.15 {}
+T {small, to keep the load on the predecoded lines low} -340 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 -70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -40 0 0 {name=l2 lab=PA}
 C {lab_pin.sym} -360 -10 0 0 {name=l3 lab=NW}
@@ -29,13 +29,13 @@ C {lab_pin.sym} -400 60 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} -360 90 0 0 {name=l7 lab=NW}
 C {lab_pin.sym} -360 60 0 0 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 160 0 0 {name=MWPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MWPA: ends the write pulse on ENW falling} -340 130 0 0 0.15 0.15 {}
+T {as MWPA} -340 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 130 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -400 160 0 0 {name=l10 lab=ENW}
 C {lab_pin.sym} -360 190 0 0 {name=l11 lab=NW}
 C {lab_pin.sym} -360 160 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 260 0 0 {name=MWNE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of three at four times minimum: pulls NW down in about 40 ps} -340 230 0 0 0.15 0.15 {}
+T {stack of three at four times minimum width} -340 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 230 0 0 {name=l13 lab=NW}
 C {lab_pin.sym} -400 260 0 0 {name=l14 lab=ENW}
 C {lab_pin.sym} -360 290 0 0 {name=l15 lab=W1}
@@ -53,13 +53,13 @@ C {lab_pin.sym} -400 460 0 0 {name=l22 lab=PA}
 C {lab_pin.sym} -360 490 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} -360 460 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -40 0 0 {name=MWLP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {WWL driver: 20 fF within 60 ps} -40 -70 0 0 0.15 0.15 {}
+T {WWL driver sized for about 20 fF of line} -40 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 -70 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -100 -40 0 0 {name=l26 lab=NW}
 C {lab_pin.sym} -60 -10 0 0 {name=l27 lab=WWL}
 C {lab_pin.sym} -60 -40 0 0 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 60 0 0 {name=MWLN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of MWLP: WWL falls as fast as it rises, ending the write cleanly} -40 30 0 0 0.15 0.15 {}
+T {half of MWLP for equal edges} -40 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 30 0 0 {name=l29 lab=WWL}
 C {lab_pin.sym} -100 60 0 0 {name=l30 lab=NW}
 C {lab_pin.sym} -60 90 0 0 {name=l31 lab=VSS}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 200 60 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 240 90 0 0 {name=l39 lab=NR}
 C {lab_pin.sym} 240 60 0 0 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MRPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MWPA: ends the read on ENR falling} 260 130 0 0 0.15 0.15 {}
+T {as MWPA} 260 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 130 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 200 160 0 0 {name=l42 lab=ENR}
 C {lab_pin.sym} 240 190 0 0 {name=l43 lab=NR}
 C {lab_pin.sym} 240 160 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 260 0 0 {name=MRNE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as MWNE: NR drives four inverter and pass-gate gates} 260 230 0 0 0.15 0.15 {}
+T {as MWNE} 260 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 230 0 0 {name=l45 lab=NR}
 C {lab_pin.sym} 200 260 0 0 {name=l46 lab=ENR}
 C {lab_pin.sym} 240 290 0 0 {name=l47 lab=R1}
@@ -115,32 +115,32 @@ C {lab_pin.sym} 500 60 0 0 {name=l62 lab=NR}
 C {lab_pin.sym} 540 90 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 540 60 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=MBP2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as MLP: both lines carry the same load} 560 130 0 0 0.15 0.15 {}
+T {as MLP, since both lines carry the same load} 560 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 130 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 500 160 0 0 {name=l66 lab=NRB}
 C {lab_pin.sym} 540 190 0 0 {name=l67 lab=RWLB}
 C {lab_pin.sym} 540 160 0 0 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MBN2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pulls RWLB low at the start of a read, as fast as MLP raises RWL} 560 230 0 0 0.15 0.15 {}
+T {pulls RWLB low at the start of a read, matched to MLP} 560 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 230 0 0 {name=l69 lab=RWLB}
 C {lab_pin.sym} 500 260 0 0 {name=l70 lab=NRB}
 C {lab_pin.sym} 540 290 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 540 260 0 0 {name=l72 lab=VSS}
 T {RWL path: always-on pass gate then driver} 820 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -40 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {always on: a delay equal to the inverter MBP1/MBN1, so RWL and RWLB switch together} 860 -70 0 0 0.15 0.15 {}
+T {always on, in place of the inverter MBP1/MBN1 so that RWL and RWLB switch together} 860 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -70 0 0 {name=l73 lab=NR}
 C {lab_pin.sym} 800 -40 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 840 -10 0 0 {name=l75 lab=NRD}
 C {lab_pin.sym} 840 -40 0 0 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 60 0 0 {name=MGP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {always on: passes the rising edge at the end of a read} 860 30 0 0 0.15 0.15 {}
+T {always on, passes the rising edge at the end of a read} 860 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 30 0 0 {name=l77 lab=NR}
 C {lab_pin.sym} 800 60 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 840 90 0 0 {name=l79 lab=NRD}
 C {lab_pin.sym} 840 60 0 0 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 160 0 0 {name=MLP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {RWL driver: raises 20 fF within 60 ps at the start of a read} 860 130 0 0 0.15 0.15 {}
+T {RWL driver sized for about 20 fF of line} 860 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 130 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 800 160 0 0 {name=l82 lab=NRD}
 C {lab_pin.sym} 840 190 0 0 {name=l83 lab=RWL}

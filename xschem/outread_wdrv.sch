@@ -24,7 +24,7 @@ C {lab_pin.sym} -400 -120 0 0 {name=l6 lab=D}
 C {lab_pin.sym} -360 -90 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -360 -120 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {settles WBL within 0.1 ns, well before WWL rises} -40 -250 0 0 0.15 0.15 {}
+T {sized for about 12 fF, so WBL settles while the latches are open} -40 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 -250 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -100 -220 0 0 {name=l10 lab=DB}
 C {lab_pin.sym} -60 -190 0 0 {name=l11 lab=WBL}
