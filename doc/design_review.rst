@@ -111,14 +111,14 @@ and stands in ``signoff/pending``.
        and the macro runs measured only current, so swapped or open columns passed too.
      - serious
      - The case held. With that predecoder in a copy of the design, ``function`` at tt read no
-       error and ``walk`` read 14. The walking one is now written to all 16 words of the whole
+       error and ``walk`` read 14 (``signoff sim`` on the schematic). The walking one is now written to all 16 words of the whole
        macro and read back on all 16 outputs, so every word holds a different value.
      - ``walk`` at every corner (row ``macro_bit_errors``).
    * - S2
      - The setup time covered only the address. A WE that falls just inside the setup time
        could reach the ENR/ENW gating after CLK and cut a write pulse into the row being read.
      - serious
-     - The case held. With 0.30 ns, a slice run at ss_cold left the latched write select 23 ps
+     - The case held. With 0.30 ns, a scratch run of the slice schematic at ss_cold left the latched write select 23 ps
        ahead of the clock at the ENW gate. t_su is now 0.40 ns, set by the WE path, with CE
        and WE settled before the clock reaches the ENR/ENW gates.
      - ``access`` at every corner switches all inputs exactly t_su before CLK rising, with a

@@ -1,7 +1,7 @@
 Setup time set by the WE path
 =============================
 
-With every input switched 0.30 ns before CLK rising, a scratch run of the slice at ss_cold
+With every input switched 0.30 ns before CLK rising, a scratch run of the slice schematic at ss_cold
 (1.08 V, -40 C) showed the latched write select WR falling only 23 ps before the buffered clock
 reached the ENW gate, in a read that followed a write. The address path had 111 ps left before
 ENR. The WE path runs through the input latch (about 0.24 ns at ss_cold) and the select gate

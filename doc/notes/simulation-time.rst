@@ -6,7 +6,7 @@ With ``reltol=1e-4`` a slice cycle took about 2.5 times longer than with the def
 50 ps step. The configuration uses ``method=gear`` with the default tolerances. At those
 settings a slice time point costs about 70 ms at tt, almost all of it in device evaluation.
 
-Two further steps failed. With ``reltol=2e-3`` a slice run took about 20 % less CPU, but the
+Two further steps failed. With ``reltol=2e-3`` a 30 ns scratch run of the slice schematic took about 20 % less CPU, but the
 function bench at tt, 105 C, and the power bench at tt stopped with a time step too small in the
 bench's clock buffer, so the setting was dropped. At ss_cold every run took two to three times
 as long as at tt with the same number of time points and iterations. The default sparse solver
