@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/outread.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-LEAVES := cell latch predec rowdrv wdrv rx olat wlcap
+LEAVES := cell latch predec rowdrv wdrv rx olat wlcap wlload
 NETLISTS := $(LEAVES:%=build/netlist/outread_%.spice)
 
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot

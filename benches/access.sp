@@ -36,7 +36,7 @@ xwire q 0 cparasitic c=10f
 .csparam calibrate_stop={t_calibrate_stop}
 .csparam setup={t_su}
 .csparam half={vdd/2}
-.save v(vddb) v(clk) v(q) v(qcap) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(d15) v(xdut.rwl15) v(xdut.rwlb15)
+.save v(vddb) v(clk) v(q) v(qcap) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(d15) v(xdut.rwl15) v(xdut.rwlb15) v(xdut.rxo) v(xdut.enr)
 .control
 set num_threads=1
 
@@ -56,7 +56,7 @@ tran 0.1n $&stop_time
 
 set wr_singlescale
 set wr_vecnames
-wrdata access.waves v(vddb) v(clk) v(q) v(qcap) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(d15) v(xdut.rwl15) v(xdut.rwlb15)
+wrdata access.waves v(vddb) v(clk) v(q) v(qcap) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(d15) v(xdut.rwl15) v(xdut.rwlb15) v(xdut.rxo) v(xdut.enr)
 quit
 .endc
 .end

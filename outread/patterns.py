@@ -27,6 +27,8 @@ MACRO_SIGNALS = ("ce", "we", "a0", "a1", "a2", "a3") + tuple(f"d{bit}" for bit i
 FAR_BIT = BITS - 1
 RWL_PROBE = "v(xdut.rwl15)"
 RWLB_PROBE = "v(xdut.rwlb15)"
+RECEIVER_PROBE = "v(xdut.rxo)"
+ENABLE_PROBE = "v(xdut.enr)"
 
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS_DIR = Path("benches") / "stimulus"
@@ -123,6 +125,8 @@ def access_items():
 
     Every input switches t_su ahead of the clock. In each cycle that a late input would
     spoil, D or the previous address carries a value that a later read of the word exposes.
+    Each read of row 15 follows a cycle that is not a read, so RBL has been held at the
+    opposite rail for a whole cycle first.
     """
     far, near, other = WORDS - 1, 0, 1
     ones, zeros = FULL_WORD, 0
@@ -137,12 +141,14 @@ def access_items():
         write(far, zeros),
         read(far, ones),
         read(other, zeros),
+        nop(other, ones),
         read(far, ones),
         read(other, zeros),
         read(near, ones),
         write(far, ones),
         read(far, zeros),
         read(near, ones),
+        nop(near, zeros, we=1),
         read(far, zeros),
     ]
 

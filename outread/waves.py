@@ -12,6 +12,7 @@ SUPPLY = "v(vddb)"
 CLOCK = "v(clk)"
 OUTPUT = "v(q)"
 MATCH_WINDOW_NS = 0.5
+SETTLED_SHARE = 0.1
 
 
 class ScoreError(Exception):
@@ -206,6 +207,41 @@ def wordline_skews(plan, waves, half, clock):
     return skews
 
 
+def window_slacks(plan, waves, half, clock, report):
+    """ENR falling less the receiver output settling, at every read that moves RBL.
+
+    The receiver output has settled once it stays within SETTLED_SHARE of the supply from its
+    final rail. A read whose output has not settled by the next clock edge is given that edge
+    as its settling time, so its slack is negative.
+    """
+    slacks = []
+    for item in plan.reads:
+        if item.previous is None or item.expected is None:
+            continue
+        now, before = item.expected >> patterns.FAR_BIT & 1, item.previous >> patterns.FAR_BIT & 1
+        if now == before:
+            continue
+        start, stop = clock[item.edge_ns], clock[item.next_edge_ns]
+        falls = waves.crossings(patterns.ENABLE_PROBE, half, start, stop, False)
+        if len(falls) != 1:
+            raise ScoreError(f"read in cycle {item.index}: {patterns.ENABLE_PROBE} falls {len(falls)} times, not once")
+        supply = waves.at(SUPPLY, stop)
+        # the receiver inverts RBL, which carries the stored bit
+        rising = not now
+        band = supply * (1 - SETTLED_SHARE) if rising else supply * SETTLED_SHARE
+        entries = waves.crossings(patterns.RECEIVER_PROBE, band, start, stop, rising)
+        final = waves.at(patterns.RECEIVER_PROBE, stop)
+        if not entries or (final < band if rising else final > band):
+            report(f"read in cycle {item.index} of word {item.address}: {patterns.RECEIVER_PROBE} has not settled by the next clock edge")
+            settled = stop
+        else:
+            settled = entries[-1]
+        slacks.append(falls[0] - settled)
+    if not slacks:
+        raise ScoreError("the access bench has no read that moves RBL")
+    return slacks
+
+
 def score_access(bench, plan, waves, report):
     half = waves.at(SUPPLY, plan.clock_edges[0] * NS) / 2
     clock = clock_crossings(plan, waves, half)
@@ -216,12 +252,14 @@ def score_access(bench, plan, waves, report):
                          f"not {patterns.T_SU_NS:.3f} ns within {patterns.SETUP_TOLERANCE_NS * 1000:.0f} ps")
     rise, fall = access_times(plan, waves, half, clock)
     skew = max(abs(value) for value in wordline_skews(plan, waves, half, clock))
+    slack = min(window_slacks(plan, waves, half, clock, report))
     errors, checked = check_reads(bench, plan, waves, report)
     return [
         ("t_access_ns", f"{max(rise + fall) / NS:.4f}"),
         ("t_access_rise_ns", f"{max(rise) / NS:.4f}"),
         ("t_access_fall_ns", f"{max(fall) / NS:.4f}"),
         ("rwl_skew_ps", f"{skew / 1e-12:.2f}"),
+        ("window_slack_ps", f"{slack / 1e-12:.1f}"),
         ("bit_errors", errors),
         ("bits_checked", checked),
         ("t_su_applied_ns", f"{min(setup[0] for setup in setups) / NS:.4f}"),
@@ -231,7 +269,8 @@ def score_access(bench, plan, waves, report):
 def needed_columns(bench):
     names = [SUPPLY] + [capture_column(bench, bit) for bit in bench.bits]
     if bench.launch == "pins":
-        names += [CLOCK, OUTPUT, patterns.RWL_PROBE, patterns.RWLB_PROBE] + [f"v({signal})" for signal in bench.signals]
+        names += [CLOCK, OUTPUT, patterns.RWL_PROBE, patterns.RWLB_PROBE, patterns.RECEIVER_PROBE, patterns.ENABLE_PROBE]
+        names += [f"v({signal})" for signal in bench.signals]
     return names
 
 

@@ -29,12 +29,12 @@ def wire(name, node, ff):
 
 
 def column():
-    lines = [f".subckt outread_column D {wordlines()} RXO VDD VDDA VSS"]
+    lines = [f".subckt outread_column D ENR {wordlines()} RXO VDD VDDA VSS"]
     for row in range(ROWS):
         lines.append(f"xcell{row} WBL WBLB RBL WWL{row} RWL{row} RWLB{row} VDDA VSS outread_cell")
     lines += [
         "xwdrv D WBL WBLB VDD VSS outread_wdrv",
-        "xrx RBL RXO VDD VSS outread_rx",
+        "xrx RBL ENR RXO VDD VSS outread_rx",
         "",
         "* bitline wires over the 16 rows",
         wire("cwbl", "WBL", BITLINE_FF),
@@ -58,7 +58,7 @@ def wordline_wires():
     for row in range(ROWS):
         for line in ("WWL", "RWL", "RWLB"):
             lines.append(wire(f"c{line.lower()}{row}", f"{line}{row}", WORDLINE_FF))
-    lines += ["", "* ENR across the output latches", wire("cenr", "ENR", ENR_ACROSS_FF)]
+    lines += ["", "* ENR across the receivers and output latches", wire("cenr", "ENR", ENR_ACROSS_FF)]
     return lines
 
 
@@ -69,16 +69,16 @@ def slice_():
     lines += [
         "",
         "* far-end column",
-        f"xcol DL{far} {wordlines()} RXO VDD VDDA VSS outread_column",
+        f"xcol DL{far} ENR {wordlines()} RXO VDD VDDA VSS outread_column",
         "xolat RXO ENR Q VDD VSS outread_olat",
         "",
         "* the other 15 columns as wordline loads",
     ]
+    for row in range(ROWS):
+        lines.append(f"xwlload{row} WWL{row} RWL{row} RWLB{row} VDDA VSS outread_wlload")
+    lines += ["", "* the other 15 receivers and output latches as ENR loads"]
     for col in range(far):
-        for row in range(ROWS):
-            lines.append(f"xwlc{row}_{col} WWL{row} RWL{row} RWLB{row} VDDA VSS outread_wlcap")
-    lines += ["", "* the other 15 output latches as ENR loads"]
-    for col in range(far):
+        lines.append(f"xrx{col} VSS ENR RXNEAR{col} VDD VSS outread_rx")
         lines.append(f"xolat{col} VSS ENR QNEAR{col} VDD VSS outread_olat")
     lines += wordline_wires()
     lines.append(".ends outread_slice")
@@ -91,7 +91,7 @@ def macro():
     lines += periphery()
     lines += ["", "* columns"]
     for col in range(COLUMNS):
-        lines.append(f"xcol{col} DL{col} {wordlines()} RXO{col} VDD VDDA VSS outread_column")
+        lines.append(f"xcol{col} DL{col} ENR {wordlines()} RXO{col} VDD VDDA VSS outread_column")
         lines.append(f"xolat{col} RXO{col} ENR Q{col} VDD VSS outread_olat")
     lines += wordline_wires()
     lines.append(".ends outread_macro")

@@ -43,22 +43,8 @@ xenw ENW ENWB VDD VSS sg13g2_inv_4
 
 * latch-reopen replica: a row driver always selected, loaded as the far end of a real row
 xreplica VDD VDD ENR ENW WWLR RWLR RWLBR VDD VSS outread_rowdrv
-xrload0 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload1 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload2 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload3 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload4 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload5 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload6 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload7 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload8 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload9 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload10 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload11 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload12 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload13 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload14 WWLR RWLR RWLBR VDD VSS outread_wlcap
-xrload15 WWLR RWLR RWLBR VDD VSS outread_wlcap
+xrload WWLR RWLR RWLBR VDD VSS outread_wlload
+xrloadfar WWLR RWLR RWLBR VDD VSS outread_wlcap
 xcwwlr WWLR VSS cparasitic c=11.52f
 xcrwlr RWLR VSS cparasitic c=11.52f
 xcrwlbr RWLBR VSS cparasitic c=11.52f

@@ -324,6 +324,73 @@ def test_access_extra_clock_edge_fails(tmp_path):
         waves.score(ACCESS, written(tmp_path, ACCESS, traces, stop))
 
 
+# the receiver's 10 % band is crossed 40 % of a ramp past its 50 % point
+BAND_NS = 0.4 * synthetic.RAMP_NS
+WINDOW_NS = synthetic.ENABLE_NS + patterns.DUTY * patterns.PERIOD_NS
+
+
+def moving_reads():
+    plan = patterns.schedule(ACCESS)
+    return [number for number, item in enumerate(plan.reads)
+            if item.previous is not None and (item.expected ^ item.previous) & 0x8000]
+
+
+def test_window_slack_from_known_edges(tmp_path):
+    traces = synthetic.access(ACCESS, receiver_rise_ns=0.7, receiver_fall_ns=0.5)
+    values, lines = figures(ACCESS, written(tmp_path, ACCESS, *traces))
+    assert float(values["window_slack_ps"]) == pytest.approx((WINDOW_NS - 0.7 - BAND_NS) * 1000, abs=0.5)
+    assert lines == []
+
+
+@pytest.mark.parametrize("rise, fall", [(1.1, 0.4), (0.4, 1.3)])
+def test_window_slack_takes_the_slower_edge(tmp_path, rise, fall):
+    traces = synthetic.access(ACCESS, receiver_rise_ns=rise, receiver_fall_ns=fall)
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *traces))
+    assert float(values["window_slack_ps"]) == pytest.approx((WINDOW_NS - max(rise, fall) - BAND_NS) * 1000, abs=0.5)
+
+
+def test_window_slack_takes_the_latest_read(tmp_path):
+    late = moving_reads()
+    traces = synthetic.access(ACCESS, receiver_rise_ns=0.6, receiver_fall_ns=0.6,
+                              late_receiver={late[-1]: 0.35, late[0]: 0.1})
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *traces))
+    assert float(values["window_slack_ps"]) == pytest.approx((WINDOW_NS - 0.6 - 0.35 - BAND_NS) * 1000, abs=0.5)
+
+
+def test_receiver_settling_after_enr_gives_negative_slack(tmp_path):
+    traces = synthetic.access(ACCESS, late_receiver={moving_reads()[1]: 2.0})
+    values, _ = figures(ACCESS, written(tmp_path, ACCESS, *traces))
+    assert float(values["window_slack_ps"]) < -200
+
+
+def test_receiver_that_never_settles_is_reported(tmp_path):
+    number = moving_reads()[2]
+    values, lines = figures(ACCESS, written(tmp_path, ACCESS, *synthetic.access(ACCESS, stuck_receiver=number)))
+    assert float(values["window_slack_ps"]) == pytest.approx((WINDOW_NS - patterns.PERIOD_NS) * 1000, abs=1.0)
+    assert any("not settled" in line for line in lines)
+
+
+def test_window_slack_needs_the_receiver_probe(tmp_path):
+    traces, stop = synthetic.access(ACCESS)
+    del traces[patterns.RECEIVER_PROBE]
+    with pytest.raises(waves.ScoreError, match="no column"):
+        waves.score(ACCESS, written(tmp_path, ACCESS, traces, stop))
+
+
+def test_enable_that_stays_high_fails(tmp_path):
+    traces, stop = synthetic.access(ACCESS)
+    traces[patterns.ENABLE_PROBE] = synthetic.Trace(synthetic.VDD)
+    with pytest.raises(waves.ScoreError, match="falls 0 times"):
+        waves.score(ACCESS, written(tmp_path, ACCESS, traces, stop))
+
+
+def test_every_far_read_follows_a_cycle_that_is_not_a_read():
+    plan = patterns.schedule(ACCESS)
+    for item in plan.reads:
+        if item.address == patterns.WORDS - 1:
+            assert plan.cycles[item.index - 1].kind != "read", item.index
+
+
 def test_calibration_run_holds_both_edges_of_every_input():
     plan = patterns.schedule(ACCESS)
     stop = patterns.calibration_stop(plan, ACCESS.signals)

@@ -21,8 +21,8 @@ C {lab_pin.sym} -360 -250 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -400 -220 0 0 {name=l2 lab=QB}
 C {lab_pin.sym} -360 -190 0 0 {name=l3 lab=Q}
 C {lab_pin.sym} -360 -220 0 0 {name=l4 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -120 0 0 {name=MPD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.5 times the access, so the cell stays bistable with both bitlines high; l minimum, as longer nmos leak more} -340 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -120 0 0 {name=MPD1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as wide as the access: reads never load the storage nodes, and each extra um leaks 3.7 nA at ff_hot; l minimum, as longer nmos leak more} -340 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 -150 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} -400 -120 0 0 {name=l6 lab=QB}
 C {lab_pin.sym} -360 -90 0 0 {name=l7 lab=VSS}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -60 -250 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} -100 -220 0 0 {name=l10 lab=Q}
 C {lab_pin.sym} -60 -190 0 0 {name=l11 lab=QB}
 C {lab_pin.sym} -60 -220 0 0 {name=l12 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=MPD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=MPD2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MPD1} -40 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 -150 0 0 {name=l13 lab=QB}
 C {lab_pin.sym} -100 -120 0 0 {name=l14 lab=Q}
@@ -51,26 +51,26 @@ C {lab_pin.sym} -60 30 0 0 {name=l21 lab=WBLB}
 C {lab_pin.sym} -100 60 0 0 {name=l22 lab=WWL}
 C {lab_pin.sym} -60 90 0 0 {name=l23 lab=QB}
 C {lab_pin.sym} -60 60 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MRP l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {rising read edge: as strong as w=0.3u l=0.2u with 30 % less leakage} 260 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MRP l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rising read edge; l=0.25u leaks 5 times less than minimum length for 40 % less drive} 260 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -250 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} 200 -220 0 0 {name=l26 lab=QB}
 C {lab_pin.sym} 240 -190 0 0 {name=l27 lab=RD}
 C {lab_pin.sym} 240 -220 0 0 {name=l28 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -120 0 0 {name=MRN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {falling read edge, the stronger one even at w=0.2u} 260 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -120 0 0 {name=MRN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {falling read edge, balanced against the rising one through the pass gate} 260 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -150 0 0 {name=l29 lab=RD}
 C {lab_pin.sym} 200 -120 0 0 {name=l30 lab=QB}
 C {lab_pin.sym} 240 -90 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 240 -120 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MTN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {passes the low level and starts the rising edge} 260 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 30 0 0 {name=l33 lab=RD}
 C {lab_pin.sym} 200 60 0 0 {name=l34 lab=RWL}
 C {lab_pin.sym} 240 90 0 0 {name=l35 lab=RBL}
 C {lab_pin.sym} 240 60 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MTP l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {passes the high level; l=0.2u for leakage into a held RBL} 260 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MTP l=0.2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {passes the high level; l=0.2u halves its leakage into a held RBL} 260 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 130 0 0 {name=l37 lab=RD}
 C {lab_pin.sym} 200 160 0 0 {name=l38 lab=RWLB}
 C {lab_pin.sym} 240 190 0 0 {name=l39 lab=RBL}

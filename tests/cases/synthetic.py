@@ -66,12 +66,18 @@ def captured(bench, faults=None):
     return traces, plan.stop_ns
 
 
+ENABLE_NS = 0.2
+
+
 def access(bench, rise_ns=0.9, fall_ns=0.6, slow=None, skew_on_ps=20.0, skew_off_ps=-35.0,
-           late_input=None, late_ps=0.0, dead_read=None):
-    """Pins, output and far-row wordlines of the access bench with chosen timing.
+           late_input=None, late_ps=0.0, dead_read=None, receiver_rise_ns=0.7, receiver_fall_ns=0.5,
+           late_receiver=None, stuck_receiver=None):
+    """Pins, output, far-row wordlines, receiver output and ENR of the access bench.
 
     slow maps a read number to extra access time in ns; late_input names an input whose
     pin edges come late_ps after the exact setup point; dead_read is a read whose Q stays.
+    The receiver output moves receiver_rise_ns or receiver_fall_ns after the clock edge, plus
+    late_receiver[read number]; at stuck_receiver it stops halfway.
     """
     slow = slow or {}
     plan = patterns.schedule(bench)
@@ -86,6 +92,16 @@ def access(bench, rise_ns=0.9, fall_ns=0.6, slow=None, skew_on_ps=20.0, skew_off
         delay = late_ps * 1e-3 if signal == late_input else 0.0
         for edge, (_, cycle) in zip(plan.clock_edges, plan.changes):
             trace.move(edge + BUFFER_NS - patterns.T_SU_NS + delay, VDD * cycle.level(signal))
+
+    receiver = traces[patterns.RECEIVER_PROBE] = Trace(VDD)
+    enable = traces[patterns.ENABLE_PROBE] = Trace()
+    late_receiver = late_receiver or {}
+    for number, item in enumerate(plan.reads):
+        start = item.edge_ns + BUFFER_NS
+        enable.move(start + ENABLE_NS, VDD).move(start + ENABLE_NS + patterns.DUTY * patterns.PERIOD_NS, 0.0)
+        level = (item.expected or 0) >> patterns.FAR_BIT & 1
+        delay = (receiver_fall_ns if level else receiver_rise_ns) + late_receiver.get(number, 0.0)
+        receiver.move(start + delay, VDD / 2 if number == stuck_receiver else VDD * (1 - level))
 
     output = traces["v(q)"] = Trace()
     rwl = traces[patterns.RWL_PROBE] = Trace()
