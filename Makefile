@@ -8,12 +8,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/outread.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-LEAVES := cell latch predec rowdrv wdrv rx olat wlcap wlload
+LEAVES := cell latch predec rowdrv wdrv rx olat wlcap wlload enrload
 NETLISTS := $(LEAVES:%=build/netlist/outread_%.spice)
 
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 
-.PHONY: all setup netlist generated typical corners mc check test clean
+.PHONY: all setup netlist generated typical corners mc check test clean layout extract
 
 all: netlist
 
@@ -49,12 +49,27 @@ corners: netlist generated
 mc: netlist setup
 	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300
 	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300
+	$(SIGNOFF) sim $(CONFIG) fight --corner ss_cold --samples 300
+	$(SIGNOFF) sim $(CONFIG) rblleak --corner ff_hot --samples 300
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 check: test netlist generated
 	$(SIGNOFF) run $(CONFIG)
+
+# magic exits 0 after a script error, so the old GDS is removed first and the new one checked
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/outread_column.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/outread_column.tcl < /dev/null > build/gds/outread_column.log 2>&1
+	@test -s build/gds/outread_column.gds || { cat build/gds/outread_column.log; exit 1; }
+	$(PYTHON) -m outread.rules build/gds/outread_column.gds
+
+extract: netlist layout
+	$(SIGNOFF) extract signoff/outread_column.toml outread_column
+	$(SIGNOFF) sim signoff/outread_column.toml column --corner tt
 
 clean:
 	rm -rf build

@@ -5,11 +5,9 @@ from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-ROW_PITCH_UM = 3.0
 COLUMN_PITCH_UM = 3.6
 WIRE_FF_PER_UM = 0.2
 
-BITLINE_FF = ROWS * ROW_PITCH_UM * WIRE_FF_PER_UM
 WORDLINE_FF = COLUMNS * COLUMN_PITCH_UM * WIRE_FF_PER_UM
 ENR_ACROSS_FF = COLUMNS * COLUMN_PITCH_UM * WIRE_FF_PER_UM
 
@@ -35,11 +33,6 @@ def column():
     lines += [
         "xwdrv D WBL WBLB VDD VSS outread_wdrv",
         "xrx RBL ENR RXO VDD VSS outread_rx",
-        "",
-        "* bitline wires over the 16 rows",
-        wire("cwbl", "WBL", BITLINE_FF),
-        wire("cwblb", "WBLB", BITLINE_FF),
-        wire("crbl", "RBL", BITLINE_FF),
         ".ends outread_column",
     ]
     return lines
@@ -76,10 +69,11 @@ def slice_():
     ]
     for row in range(ROWS):
         lines.append(f"xwlload{row} WWL{row} RWL{row} RWLB{row} VDDA VSS outread_wlload")
-    lines += ["", "* the other 15 receivers and output latches as ENR loads"]
-    for col in range(far):
-        lines.append(f"xrx{col} VSS ENR RXNEAR{col} VDD VSS outread_rx")
-        lines.append(f"xolat{col} VSS ENR QNEAR{col} VDD VSS outread_olat")
+    lines += [
+        "",
+        "* the other 15 receivers and output latches as ENR loads",
+        "xenrload ENR VDD VSS outread_enrload",
+    ]
     lines += wordline_wires()
     lines.append(".ends outread_slice")
     return lines

@@ -5,8 +5,6 @@ V {}
 S {}
 E {}
 T {skewed receiver} -420 -300 0 0 0.3 0.3 {}
-T {bus holder, released while ENR is high} 80 -300 0 0 0.3 0.3 {}
-T {the holder's devices hang on RBL only through their drains, and its inner nodes sit behind them, so it adds no channel load to a read and leaves nothing floating on RBL between reads} 80 -270 0 0 0.15 0.15 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=ENR}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=RXO}
@@ -34,27 +32,29 @@ C {lab_pin.sym} -360 70 0 0 {name=l13 lab=ENRB}
 C {lab_pin.sym} -400 100 0 0 {name=l14 lab=ENR}
 C {lab_pin.sym} -360 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} -360 100 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -220 0 0 {name=MHPE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {release} 160 -250 0 0 0.15 0.15 {}
+T {bus holder, released while ENR is high} 80 -300 0 0 0.3 0.3 {}
+T {a weak inverter drives HOLD at all times and a transmission gate joins it to RBL between reads, so RBL sees two small drains during a read, no node floats, and HOLD already sits at the new level when the gate closes again} 80 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -220 0 0 {name=MHP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds a 1, a twelfth of the cell pull-down at ss_cold} 160 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 -250 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 100 -220 0 0 {name=l18 lab=ENR}
-C {lab_pin.sym} 140 -190 0 0 {name=l19 lab=HP}
+C {lab_pin.sym} 100 -220 0 0 {name=l18 lab=RXO}
+C {lab_pin.sym} 140 -190 0 0 {name=l19 lab=HOLD}
 C {lab_pin.sym} 140 -220 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -120 0 0 {name=MHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak: a thousand times the leakage of 16 cells, and a small load} 160 -150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 -150 0 0 {name=l21 lab=HP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -120 0 0 {name=MHN l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds a 0 against the cell's slower pull-up: long for the fight ratio, no longer for the gate load on RXO} 160 -150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 140 -150 0 0 {name=l21 lab=HOLD}
 C {lab_pin.sym} 100 -120 0 0 {name=l22 lab=RXO}
-C {lab_pin.sym} 140 -90 0 0 {name=l23 lab=RBL}
-C {lab_pin.sym} 140 -120 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MHN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MHP} 160 -30 0 0 0.15 0.15 {}
+C {lab_pin.sym} 140 -90 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 140 -120 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MTN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release} 160 -30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 -30 0 0 {name=l25 lab=RBL}
-C {lab_pin.sym} 100 0 0 0 {name=l26 lab=RXO}
-C {lab_pin.sym} 140 30 0 0 {name=l27 lab=HN}
+C {lab_pin.sym} 100 0 0 0 {name=l26 lab=ENRB}
+C {lab_pin.sym} 140 30 0 0 {name=l27 lab=HOLD}
 C {lab_pin.sym} 140 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 0 {name=MHNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 100 0 0 {name=MTP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {release} 160 70 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 70 0 0 {name=l29 lab=HN}
-C {lab_pin.sym} 100 100 0 0 {name=l30 lab=ENRB}
-C {lab_pin.sym} 140 130 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 140 100 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 140 70 0 0 {name=l29 lab=RBL}
+C {lab_pin.sym} 100 100 0 0 {name=l30 lab=ENR}
+C {lab_pin.sym} 140 130 0 0 {name=l31 lab=HOLD}
+C {lab_pin.sym} 140 100 0 0 {name=l32 lab=VDD}
