@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/outread_%.spice)
 
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 
-.PHONY: all setup netlist generated typical corners mc check test clean layout extract
+.PHONY: all setup netlist generated typical corners crossings mc check test clean layout extract
 
 all: netlist
 
@@ -44,6 +44,21 @@ corners: netlist generated
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) function --corner $$corner || exit 1; \
 		$(SIGNOFF) sim $(CONFIG) walk --corner $$corner || exit 1; \
+	done
+
+# the shortest bench of each block at the crossings of the ranges, and the passives against the
+# transistors through benches/crossings.toml
+CROSSING_BENCHES := bwm hsnm access fight rblleak skew hold
+
+crossings: netlist generated layout
+	for bench in $(CROSSING_BENCHES); do \
+		for crossing in "ss_cold" "ss_cold --at temp=105" "ff_hot --at vdd=1.08" "ff_hot --at temp=-40" \
+				"sf_hot --at temp=-40" "fs_hot --at temp=-40"; do \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$crossing --samples 0 || exit 1; \
+		done; \
+		for corner in ff_wcs ss_bcs; do \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
 	done
 
 mc: netlist setup

@@ -78,9 +78,10 @@ xwire15 q15 0 cparasitic c=10f
 .csparam window_start={t_power_start}
 .csparam window_stop={t_power_stop}
 .save v(vdd) v(vdda) i(vvdd) i(vvdda)
+* a 0.2 ns step stopped the run at 141 ns on the extracted column, time step too small in the clock buffer
 .control
 set num_threads=1
-tran 0.2n $&stop_time
+tran 0.1n $&stop_time
 let macro_power = -(v(vdd)*i(vvdd) + v(vdda)*i(vvdda))
 meas tran window_power avg macro_power from=$&window_start to=$&window_stop
 let p_avg_uw = window_power*1e6

@@ -86,9 +86,9 @@ xdut d enr
 
 * row 15 as it is in the slice: the other 15 columns and the wire
 xrowload wwl15 rwl15 rwlb15 vdda 0 outread_wlload
-xwire_wwl wwl15 0 cparasitic c=11.52f
-xwire_rwl rwl15 0 cparasitic c=11.52f
-xwire_rwlb rwlb15 0 cparasitic c=11.52f
+xwire_wwl wwl15 0 cparasitic c=52.8f
+xwire_rwl rwl15 0 cparasitic c=34.05f
+xwire_rwlb rwlb15 0 cparasitic c=33.3f
 
 * output latch and its load
 xlatch rxo enr q vdd 0 outread_olat

@@ -77,7 +77,7 @@ xwire15 q15 0 cparasitic c=10f
 
 .csparam stop_time={t_stop}
 .csparam average_start={t_average_start}
-.save i(vvdd) i(vvdda) v(xdut.xcol0.xcell0.q) v(xdut.xcol15.xcell15.q) v(xdut.xcol7.rbl)
+.save i(vvdd) i(vvdda) v(xdut.xcol0.xcell0_q) v(xdut.xcol15.xcell15_q) v(xdut.xcol7.rbl)
 .control
 set num_threads=1
 
@@ -88,7 +88,7 @@ foreach pattern 0 1
   tran 0.2n $&stop_time
   meas tran array_average avg i(vvdda) from=$&average_start to=$&stop_time
   meas tran periphery_average avg i(vvdd) from=$&average_start to=$&stop_time
-  meas tran corner_cell find v(xdut.xcol0.xcell0.q) at=$&stop_time
+  meas tran corner_cell find v(xdut.xcol0.xcell0_q) at=$&stop_time
   let array_ua = -array_average*1e6
   let macro_ua = -(array_average + periphery_average)*1e6
   set array_ua_$pattern = "$&array_ua"

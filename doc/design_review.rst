@@ -23,8 +23,10 @@ and stands in ``signoff/pending``.
      - The input latches open on not-CLK gated by a replica wordline driven from ENR and ENW,
        so they open only after every wordline is low. Benches launch inputs from kit
        flip-flops on CLK rising.
-     - ``function`` at every corner, inputs from flip-flops (hold case). The crossing run at
-       ff, 1.32 V, -40 C is not run yet (pending).
+     - ``function`` at every corner, inputs from flip-flops (hold case), and the ``hold``
+       bench at ff, 1.32 V, -40 C (row ``hold_margin_fast_cold``). There the hold time was
+       -6.25 ps against a flip-flop launch of 100 ps (``signoff sim signoff/outread.toml hold
+       --corner ff_hot --at temp=-40``, extracted column).
    * - R2
      - An address that just meets the latch setup reached the predecoded lines after ENR rose,
        so the old row stayed selected and took the new D.
@@ -60,8 +62,11 @@ and stands in ``signoff/pending``.
      - Holder sized for 16 leaking cells with a ratio of at least 3 for both polarities at
        every corner, and at least 4 times weaker than one cell's read path at the receiver
        threshold. The sf corner is at 1.08 V, 105 C.
-     - ``rblleak`` and ``fight`` benches, not built yet (pending). The holder sizes were set
-       from a DC run of one cell and the receiver at all five corners and at ss, 105 C.
+     - ``rblleak`` (RBL held 1 us against 16 cells storing the opposite value, both
+       polarities) and ``fight`` (the cell's read path against the holder at the receiver
+       threshold) at every corner on the extracted column, each with 30 samples at its worst
+       corner (rows ``holder_to_leak_ratio``, ``rxo_flips``, ``fight_ratio`` and their
+       mismatch rows); ``make mc`` runs both with 300 samples.
    * - R7
      - March C- on a held RBL expects equal data in consecutive reads, so a row with a dead
        read path returns the held value and passes.
@@ -89,13 +94,16 @@ and stands in ``signoff/pending``.
      - serious
      - A configuration of kind analog for the drawn column, whose layout the models
        configuration then uses.
-     - ``signoff/outread_column.toml``, not built yet (pending).
+     - ``signoff/outread_column.toml``: DRC, LVS, extraction of capacitance, the ``column``
+       bench at tt, ss_cold and ff_hot (row ``column_bit_errors``), and the swapped wordline
+       fault, which must fail LVS.
    * - R11
      - A slice with 15 full cells on each row and a 288-cycle walking one took about 22 min a
        corner.
      - serious
-     - Wordline loads are the four gate-connected devices of a cell (``outread_wlcap``), the
-       walking one is 32 cycles, energy uses 2 x 8 reads, each bench has a CPU budget, and the
+     - The 15 cells beside the drawn column load each row as one ``outread_wlload``, the
+       four gate-connected devices of a cell with the kit device's own m of 15. The walking
+       one is 32 cycles, energy uses 2 x 8 reads, each bench has a CPU budget, and the
        transient benches use KLU, without which every run at -40 C took two to three times
        longer.
      - the CI wall time that ``.ci/run`` prints. The function, access, power and energy benches
@@ -123,3 +131,122 @@ and stands in ``signoff/pending``.
        and WE settled before the clock reaches the ENR/ENW gates.
      - ``access`` at every corner switches all inputs exactly t_su before CLK rising, with a
        write to read change, and checks every read (row ``setup_bit_errors``).
+
+Review of the first landed design
+---------------------------------
+
+The first whole-circuit design on the schematic was read and simulated block by block. Its
+findings were repairs of the issue that drew the column. The figures in the covering column
+come from ``signoff run`` on both configurations unless the row names a scratch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The read window, not the 4.0 ns limit, bounds the read path. The receiver output
+       settled only 401 ps before ENR fell at ss_cold, and 51 ps with the RBL wire load
+       doubled, so extraction alone could use up the window.
+     - serious
+     - The read path was sped up (V2 to V4). The access bench prints ``window_slack_ps``.
+     - rows ``read_window_slack`` (every corner) and ``read_window_slack_ss_hot``, on the
+       extracted column.
+   * - V2
+     - The holder's always-on long devices hung their channels on RBL, and the series node of
+       the off leg floated.
+     - serious
+     - The holder is a weak inverter into HOLD behind a transmission gate that is off while
+       ENR is high. Its weakness is in always-on long devices at the rails, behind minimum
+       devices on RXO. Reviewed first (H1 to H3 below).
+     - ``fight`` (ratio and ``holder_load_ff``), ``rblleak``, and the access window slack.
+   * - V3
+     - A read of 1 was limited by the cell's pass gate, and RBL reached only 76 % of VDD when
+       ENR fell at ss_cold.
+     - moderate
+     - The read inverter and transmission gate were resized for the rising edge (the note on
+       read speed against leakage).
+     - access window slack; ``rblleak``.
+   * - V4
+     - The receiver's minimum PMOS made reads of 0 slow, and its threshold moved from 0.35 to
+       0.44 VDD over the corners.
+     - moderate
+     - Receiver PMOS 0.3/0.13 um and NMOS 0.9/0.13 um.
+     - ``access``; ``fight`` prints the threshold at every corner.
+   * - V5
+     - Inputs launched by kit flip-flops arrived only 58 ps after the input latches closed at
+       ff, 1.32 V, -40 C.
+     - moderate
+     - The hold time is characterised at the crossing and stated with its margin.
+     - row ``hold_margin_fast_cold`` (at least 50 ps, 106.3 ps measured), and the ``hold``
+       bench at every corner and crossing in the crossings document.
+   * - V6
+     - The ss 105 C rows gave as reason that slow and hot is slower than slow and cold, which
+       is false for reads.
+     - minor
+     - The reason now names the other end of the temperature range at slow process and low
+       supply.
+     - the configuration.
+   * - V7
+     - The wordline skew was probed at the row driver, not at the far cell.
+     - minor
+     - The skew bench measures RWL against RWLB at the pins of the far cell. The drawn
+       column's RWL15 is the wordline at the far column in the slice. Wordline wire
+       resistance is not modelled, at about 60 ohm for 16 columns against about 30 fF.
+     - ``skew`` at every corner.
+   * - V8
+     - The access bench read each 0 before the holder had pulled RBL to the rail after a read
+       of 1, so its worst case was 40 to 70 ps short.
+     - minor
+     - Each value is read after RBL has been held at the opposite rail for a full cycle.
+     - ``access``.
+
+Review of the bus holder change
+-------------------------------
+
+The holder change was reviewed before it was drawn, from the specification, the plan and the
+netlist of the first transmission-gate holder (weak inverter of PMOS 0.15/1 um and NMOS
+0.15/5 um on RXO). The reviewer ran ``fight``, ``rblleak`` and ``access`` on the schematic and
+copies of the access deck that saved HOLD, RBL and the output latch's inner node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - HOLD lagged RXO by 0.82 to 1.20 ns on reads of 0. At ss, 1.08 V, 105 C it was still at
+       0.30 V when ENR fell, and RXO took a kick of 64 to 67 mV as the output latch closed.
+       With 15 fF more on RBL the kick was 103 mV, and a read of 1 closed the gate with HOLD
+       at the old rail. No bit failed, because the cell drives RBL for another 480 ps.
+     - minor
+     - The long devices moved to the rails, always on, behind minimum devices gated by RXO,
+       so HOLD carries only minimum drains.
+     - the access window slack (a kick counts as late settling), ``fight``, ``rblleak``. A
+       scratch copy of the access deck at ss_cold and at 105 C (schematic) that saved HOLD
+       showed HOLD settled at least 765 ps before ENR fell, and RXO moved at most 22 mV in
+       the nanosecond after.
+   * - H2
+     - The long gate on RXO cost about 190 ps of window slack at ss_cold.
+     - minor
+     - The same change. The slack at ss_cold went from 869 ps to 1096 ps on the schematic.
+     - ``read_window_slack``.
+   * - H3
+     - The figures offered for review were for NMOS lengths of 4 and 6 um, not the 5 um
+       drawn.
+     - minor
+     - The notes quote the runs of the design as drawn.
+     - the note on the holder fight.
+
+The reviewer found no fault in the release order (the gate opens 340 ps or more before RWL
+rises), in ENR coupling onto a held RBL (at most 7.7 mV), in the hold against 16 leaking cells,
+or in power-up with RBL at either rail. It did not run mismatch on the leakage and access
+benches, the tt and ff_hot corners, a power-up with ENR high, or the extracted layout.

@@ -23,6 +23,7 @@ LAYERS = [
     (30, 0, "Metal3", 0xe08a2c),
 ]
 TRANSPARENT = {"NWell", "pSD", "Metal2", "Metal3"}
+HEIGHT = 2300
 
 
 def main(argv):
@@ -46,7 +47,8 @@ def main(argv):
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PNG), 300, 2300)
+    box = view.cellview(index).layout().top_cell().dbbox()
+    view.save_image(str(PNG), round(HEIGHT * box.width() / box.height()), HEIGHT)
     return 0
 
 

@@ -1,7 +1,8 @@
 # Outread column: 16 cells on WBL, WBLB and RBL over the receiver and the write driver.
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/outread_column.tcl
-# Coordinates are um on the 5 nm grid. Poly gates run vertically, diffusion horizontally.
+# Coordinates are um on the 5 nm grid. Poly gates run vertically and diffusion horizontally,
+# except in the holder's n stack (MHN and the 5 um MHNL), whose channels run down the column.
 
 drc off
 snap internal
@@ -234,73 +235,91 @@ set top_p [expr {$y_vdd + 0.4}]
 set y_ncut_rx [expr {$bottom_n - 0.15}]
 set y_pcut_rx [expr {$top_p + 0.15}]
 
-# contact (k) and gate (g) columns: ENR inverter and receiver, then the holder against the
-# right edge, where MHN runs down the column from HOLD to the bottom VSS rail
-set k0 0.85
-set g1 1.135
-set k1 1.42
-set g2 1.705
-set k2 1.99
-set k3 2.50
-set g3 3.22
-set k4 3.94
-set g4 4.225
-set k5 4.51
-set g5 4.795
-set k6 5.08
-set x_mhn 5.285
+# contact (k) and gate (g) columns: ENR inverter and receiver, then the holder, whose n stack
+# runs down the right edge from HOLD to the bottom VSS rail
+set k0 0.26
+set g1 0.545
+set k1 0.83
+set g2 1.115
+set k2 1.40
+set k3 1.91
+set g3 2.63
+set x_hp 3.22
+set g4 3.375
+set k4 3.66
+set g5 3.945
+set k5 4.23
+set g6 4.515
+set k6 4.80
+set x_mhn 5.215
+set x_rxo 4.92
+set x_hold 5.33
 set x_enrb [expr {$k0 - 0.3}]
-set x_rbl_tap 2.6
+set x_enrb_tap [expr {$g6 - 0.115}]
+set x_rbl_tap [expr {$k2 + 0.61}]
+set x_vss_tap [expr {$g3 + 0.2}]
 set y_enrb -1.05
+set y_mhn -1.05
 set y_enr -1.46
 set y_rbl_tap -1.5
+set y_rxo -1.9
 set y_hold -1.9
-set y_rxo -2.0
-set y_bridge [expr {$y_vdd - 0.05}]
-set mhn_top -1.4
-set y_vss [expr {$mhn_top - 5.22}]
+set mhnl_top -1.4
+set y_vss [expr {$mhnl_top - 5.0 - 0.22}]
 
 chain ndiff ndc $bottom_n -1 [list [list contact $k0] [list gate $g1 0.15 0.13] [list contact $k1]]
 chain ndiff ndc $bottom_n -1 [list [list contact $k1] [list gate $g2 0.9 0.13] [list contact $k2]]
 chain pdiff pdc $top_p 1 [list [list contact $k0] [list gate $g1 0.3 0.13] [list contact $k1] \
     [list gate $g2 0.3 0.13] [list contact $k2]]
-chain pdiff pdc $top_p 1 [list [list contact $k3] [list gate $g3 0.15 1.0] [list contact $k4] \
-    [list gate $g4 0.15 0.13] [list contact $k5]]
-chain ndiff ndc $bottom_n -1 [list [list contact $k5] [list gate $g5 0.15 0.13] [list contact $k6]]
+chain pdiff pdc $top_p 1 [list [list contact $k3] [list gate $g3 0.15 1.0] [list joint $x_hp] \
+    [list gate $g4 0.15 0.13] [list contact $k4] [list gate $g5 0.15 0.13] [list contact $k5]]
+chain ndiff ndc $bottom_n -1 [list [list contact $k5] [list gate $g6 0.15 0.13] [list contact $k6]]
 
-# MHN: one 5 um device along the column, its drain the holder's n HOLD contact
+# n stack on one strip: HOLD at the top, MHN, HN, then MHNL down to the VSS contact
 rect ndiff $k6 [expr {$bottom_n - 0.3}] [expr {$x_mhn + 0.075}] $bottom_n
 rect ndiff [expr {$x_mhn - 0.075}] $y_vss [expr {$x_mhn + 0.075}] [expr {$bottom_n - 0.3}]
 square ndiff $x_mhn $y_vss 0.3
 square ndc $x_mhn $y_vss 0.16
-rect poly [expr {$x_mhn - 0.255}] [expr {$mhn_top - 5.0}] [expr {$x_mhn + 0.255}] $mhn_top
+rect poly $x_rxo [expr {$y_mhn - 0.065}] [expr {$x_mhn + 0.255}] [expr {$y_mhn + 0.065}]
+rect poly [expr {$x_mhn - 0.255}] [expr {$mhnl_top - 5.0}] [expr {$x_mhn + 0.255}] $mhnl_top
+
+# MHNL gate on the VDD rail, MHPL gate down to the bottom VSS rail
+gate_tap $x_rxo $y_vdd 0
+rect poly [expr {$x_vss_tap - 0.1}] $y_vss [expr {$x_vss_tap + 0.1}] [expr {$top_p - 0.18}]
+gate_tap $x_vss_tap $y_vss 0
 
 # ENR on the inverter and MTP, ENRB on MTN, both across on metal2
 rect poly [expr {$g1 - 0.065}] [expr {$top_p - 0.18}] [expr {$g1 + 0.065}] [expr {$bottom_n - 0.33}]
 gate_tap [expr {$g1 - 0.115}] $y_enr
 via1 [expr {$g1 - 0.115}] $y_enr
-rect poly [expr {$g4 - 0.065}] [expr {$top_p + 0.33}] [expr {$g4 + 0.065}] $y_enr
-gate_tap $g4 $y_enr
-via1 $g4 $y_enr
-rect m2 [expr {$g1 - 0.265}] [expr {$y_enr - 0.1}] [expr {$g4 + 0.15}] [expr {$y_enr + 0.1}]
+rect poly [expr {$g5 - 0.065}] [expr {$top_p + 0.33}] [expr {$g5 + 0.065}] $y_enr
+gate_tap $g5 $y_enr
+via1 $g5 $y_enr
+rect m2 [expr {$g1 - 0.265}] [expr {$y_enr - 0.1}] [expr {$g5 + 0.15}] [expr {$y_enr + 0.1}]
 foreach y [list $y_ncut_rx $y_pcut_rx] {
-    rect m1 [expr {$x_enrb - 0.08}] [expr {$y - 0.08}] $k0 [expr {$y + 0.08}]
+    rect m1 [expr {$x_enrb - 0.08}] [expr {$y - 0.13}] $k0 [expr {$y + 0.13}]
 }
 rect m1 [expr {$x_enrb - 0.08}] $y_pcut_rx [expr {$x_enrb + 0.08}] $y_ncut_rx
-landing m1 $x_enrb $y_enrb
+# the ENRB via gets pads of the least enclosure, so that a mirrored column can abut on the left
+square m1 $x_enrb $y_enrb 0.22 0.3
+square m2 $x_enrb $y_enrb 0.2 0.3
 via1 $x_enrb $y_enrb
-rect poly [expr {$g5 - 0.065}] [expr {$bottom_n - 0.33}] [expr {$g5 + 0.065}] $y_enrb
-gate_tap $g5 $y_enrb
-via1 $g5 $y_enrb
-rect m2 [expr {$x_enrb - 0.145}] [expr {$y_enrb - 0.1}] [expr {$g5 + 0.15}] [expr {$y_enrb + 0.1}]
+rect poly [expr {$g6 - 0.065}] [expr {$bottom_n - 0.33}] [expr {$g6 + 0.065}] $y_enrb
+gate_tap $x_enrb_tap $y_enrb
+via1 $x_enrb_tap $y_enrb
+rect m2 $x_enrb [expr {$y_enrb - 0.1}] [expr {$x_enrb_tap + 0.15}] [expr {$y_enrb + 0.1}]
 
-# RXO: drains to the MHP gate, and under the VDD rail to the MHN gate
+# RXO on metal2 from the receiver's drains to the MHP and MHN gates
 rect m1 [expr {$k2 - 0.08}] $y_pcut_rx [expr {$k2 + 0.08}] $y_ncut_rx
-rect poly [expr {$g3 - 0.15}] [expr {$top_p + 0.3}] [expr {$g3 + 0.15}] [expr {$y_rxo + 0.05}]
-gate_tap $g3 [expr {$y_rxo - 0.1}] 0
-rect m1 [expr {$k2 - 0.08}] [expr {$y_rxo - 0.08}] $g3 [expr {$y_rxo + 0.08}]
-rect poly [expr {$g3 - 0.5}] [expr {$y_bridge - 0.065}] [expr {$g3 + 0.5}] $top_p
-rect poly $g3 [expr {$y_bridge - 0.065}] $x_mhn [expr {$y_bridge + 0.065}]
+landing m1 $k2 $y_rxo
+via1 $k2 $y_rxo
+rect poly [expr {$g4 - 0.065}] [expr {$top_p + 0.3}] [expr {$g4 + 0.065}] $y_rxo
+gate_tap [expr {$g4 - 0.18}] $y_rxo
+via1 [expr {$g4 - 0.18}] $y_rxo
+gate_tap $x_rxo $y_mhn
+via1 $x_rxo $y_mhn
+rect m2 [expr {$k2 - 0.15}] [expr {$y_rxo - 0.1}] [expr {$x_rxo + 0.1}] [expr {$y_rxo + 0.1}]
+rect m2 [expr {$x_rxo - 0.1}] $y_rxo [expr {$x_rxo + 0.1}] [expr {$y_mhn + 0.15}]
 
 # RBL: the bitline on metal3 down to both holder contacts, the receiver gate on metal1
 rect poly [expr {$g2 - 0.065}] [expr {$top_p - 0.18}] [expr {$g2 + 0.065}] [expr {$bottom_n - 1.08}]
@@ -319,9 +338,9 @@ rect m3 [expr {$k5 - 0.1}] -0.45 [expr {$r2 + 0.1}] -0.25
 rect m3 [expr {$r2 - 0.1}] -0.45 [expr {$r2 + 0.1}] 0
 
 # HOLD from the n contact down the right edge and back to the p contact
-rect m1 [expr {$k6 - 0.08}] [expr {$y_ncut_rx - 0.08}] [expr {$x_mhn + 0.145}] [expr {$y_ncut_rx + 0.08}]
-rect m1 [expr {$x_mhn - 0.015}] [expr {$y_hold - 0.08}] [expr {$x_mhn + 0.145}] $y_ncut_rx
-rect m1 [expr {$k4 - 0.08}] [expr {$y_hold - 0.08}] [expr {$x_mhn + 0.145}] [expr {$y_hold + 0.08}]
+rect m1 [expr {$k6 - 0.08}] [expr {$y_ncut_rx - 0.13}] [expr {$x_hold + 0.08}] [expr {$y_ncut_rx + 0.13}]
+rect m1 [expr {$x_hold - 0.08}] [expr {$y_hold - 0.08}] [expr {$x_hold + 0.08}] $y_ncut_rx
+rect m1 [expr {$k4 - 0.08}] [expr {$y_hold - 0.08}] [expr {$x_hold + 0.08}] [expr {$y_hold + 0.08}]
 rect m1 [expr {$k4 - 0.08}] $y_pcut_rx [expr {$k4 + 0.08}] $y_hold
 
 # receiver supplies
@@ -387,10 +406,10 @@ square m2 $n2 $y_vss 0.5 0.29
 via2 $n2 $y_vss
 rect m3 [expr {$n2 - 0.1}] [expr {$y_vss - 0.15}] [expr {$n2 + 0.1}] 0
 
-# periphery well and ties; the well stops short of MHN (NW.e)
+# periphery well and ties; the n stack's strip keeps 0.31 um (NW.d) from the next column's well
 rect nwell $left [expr {$bottom_p - 1.55}] [expr {$k5 + 0.46}] [expr {$bottom_n - 1.5}]
 tie nsd nsc 3.6 [expr {$y_vdd - 0.8}]
-rect m1 3.52 [expr {$y_vdd - 0.8}] 3.68 $y_vdd
+rect m1 3.52 [expr {$y_vdd - 0.93}] 3.68 $y_vdd
 tie psd psc 3.5 $y_vss 0.65
 
 # ports, each on a spot of its metal drawn in this cell, since Magic moves a label that has

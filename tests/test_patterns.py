@@ -110,15 +110,15 @@ def test_standby_sets_every_cell_and_flips_with_the_pattern():
             for item in line.split()[1:]:
                 node, value = item.split("=")
                 settings[node] = value
-    cells = [node for node in settings if node.endswith(".q)")]
+    cells = [node for node in settings if node.endswith("_q)")]
     assert len(cells) == 256
     for node in cells:
         assert {settings[node], settings[node[:-1] + "b)"]} == {"{vdd*abs(0-flipped)}", "{vdd*abs(1-flipped)}"}
-    assert settings["v(xdut.xcol0.xcell0.q)"] == "{vdd*abs(0-flipped)}"
-    assert settings["v(xdut.xcol1.xcell0.q)"] == "{vdd*abs(1-flipped)}"
+    assert settings["v(xdut.xcol0.xcell0_q)"] == "{vdd*abs(0-flipped)}"
+    assert settings["v(xdut.xcol1.xcell0_q)"] == "{vdd*abs(1-flipped)}"
     for column in range(16):
-        assert settings[f"v(xdut.xcol{column}.rbl)"] == settings[f"v(xdut.xcol{column}.xcell0.q)"]
-        assert settings[f"v(xdut.xolat{column}.x)"] == settings[f"v(xdut.xcol{column}.xcell0.qb)"]
+        assert settings[f"v(xdut.xcol{column}.rbl)"] == settings[f"v(xdut.xcol{column}.xcell0_q)"]
+        assert settings[f"v(xdut.xolat{column}.x)"] == settings[f"v(xdut.xcol{column}.xcell0_qb)"]
 
 
 def test_standby_state_is_a_checkerboard_and_its_inverse():

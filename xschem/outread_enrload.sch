@@ -20,13 +20,13 @@ C {lab_pin.sym} -360 -150 0 0 {name=l5 lab=ENRBR}
 C {lab_pin.sym} -400 -120 0 0 {name=l6 lab=ENR}
 C {lab_pin.sym} -360 -90 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -360 -120 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 0 {name=MHPE l=0.13u w=0.15u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
-T {holder switches, legs at the rail they hold} -40 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} -60 -250 0 0 {name=l9 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 0 {name=MHTP l=0.13u w=0.15u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+T {holder transmission gates, RBL and HOLD at 0} -40 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} -60 -250 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} -100 -220 0 0 {name=l10 lab=ENR}
-C {lab_pin.sym} -60 -190 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} -60 -190 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} -60 -220 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=MHNE l=0.13u w=0.15u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -120 0 0 {name=MHTN l=0.13u w=0.15u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 -150 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} -100 -120 0 0 {name=l14 lab=ENRBR}
 C {lab_pin.sym} -60 -90 0 0 {name=l15 lab=VSS}

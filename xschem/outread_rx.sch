@@ -33,28 +33,38 @@ C {lab_pin.sym} -400 100 0 0 {name=l14 lab=ENR}
 C {lab_pin.sym} -360 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} -360 100 0 0 {name=l16 lab=VSS}
 T {bus holder, released while ENR is high} 80 -300 0 0 0.3 0.3 {}
-T {a weak inverter drives HOLD at all times and a transmission gate joins it to RBL between reads, so RBL sees two small drains during a read, no node floats, and HOLD already sits at the new level when the gate closes again} 80 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -220 0 0 {name=MHP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {holds a 1, a twelfth of the cell pull-down at ss_cold} 160 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 -250 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 100 -220 0 0 {name=l18 lab=RXO}
-C {lab_pin.sym} 140 -190 0 0 {name=l19 lab=HOLD}
+T {a weak inverter drives HOLD at all times and a transmission gate joins it to RBL between reads, so RBL sees two small drains during a read and nothing floats; the weakness sits in long devices at the rails, behind minimum devices on RXO, so RXO and HOLD carry small gates and drains} 80 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -220 0 0 {name=MHPL l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always on: holds a 1 with a fourteenth of the cell pull-down at ss_cold} 160 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 140 -190 0 0 {name=l17 lab=HP}
+C {lab_pin.sym} 100 -220 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 140 -250 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 140 -220 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -120 0 0 {name=MHN l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds a 0 against the cell's slower pull-up: long for the fight ratio, no longer for the gate load on RXO} 160 -150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 -150 0 0 {name=l21 lab=HOLD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -120 0 0 {name=MHP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 -90 0 0 {name=l21 lab=HOLD}
 C {lab_pin.sym} 100 -120 0 0 {name=l22 lab=RXO}
-C {lab_pin.sym} 140 -90 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 140 -120 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MTN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {release} 160 -30 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 -30 0 0 {name=l25 lab=RBL}
-C {lab_pin.sym} 100 0 0 0 {name=l26 lab=ENRB}
-C {lab_pin.sym} 140 30 0 0 {name=l27 lab=HOLD}
+C {lab_pin.sym} 140 -150 0 0 {name=l23 lab=HP}
+C {lab_pin.sym} 140 -120 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=MHN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 -30 0 0 {name=l25 lab=HOLD}
+C {lab_pin.sym} 100 0 0 0 {name=l26 lab=RXO}
+C {lab_pin.sym} 140 30 0 0 {name=l27 lab=HN}
 C {lab_pin.sym} 140 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 100 0 0 {name=MTP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {release} 160 70 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 70 0 0 {name=l29 lab=RBL}
-C {lab_pin.sym} 100 100 0 0 {name=l30 lab=ENR}
-C {lab_pin.sym} 140 130 0 0 {name=l31 lab=HOLD}
-C {lab_pin.sym} 140 100 0 0 {name=l32 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 0 {name=MHNL l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always on: holds a 0 against the slower pull-up of the cell, a seventh of it at ss_cold} 160 70 0 0 0.15 0.15 {}
+C {lab_pin.sym} 140 70 0 0 {name=l29 lab=HN}
+C {lab_pin.sym} 100 100 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 140 130 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 140 100 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -220 0 0 {name=MTN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {release} 460 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 440 -250 0 0 {name=l33 lab=RBL}
+C {lab_pin.sym} 400 -220 0 0 {name=l34 lab=ENRB}
+C {lab_pin.sym} 440 -190 0 0 {name=l35 lab=HOLD}
+C {lab_pin.sym} 440 -220 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -120 0 0 {name=MTP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {release} 460 -150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 440 -90 0 0 {name=l37 lab=HOLD}
+C {lab_pin.sym} 400 -120 0 0 {name=l38 lab=ENR}
+C {lab_pin.sym} 440 -150 0 0 {name=l39 lab=RBL}
+C {lab_pin.sym} 440 -120 0 0 {name=l40 lab=VDD}

@@ -18,7 +18,7 @@ OUTPUT = Path(__file__).resolve().parent / "column.spice"
 def schedule():
     """(kind, row, bit) a cycle: checkerboard written and read, then its inverse."""
     cycles = [("write", row, row % 2) for row in range(ROWS)]
-    # row 0 is read once ahead, so that the first scored read of a 1 moves RBL from a known 0
+    # an extra read of row 0, scored like the rest, leaves RBL at a known 0 for the first read of a 1
     cycles.append(("read", 0, 0))
     cycles += [("read", row ^ 1, (row ^ 1) % 2) for row in range(ROWS)]
     cycles += [("write", row, 1 - row % 2) for row in range(ROWS)]

@@ -17,16 +17,28 @@ floating node between a leg and its switch kept the rail it last saw during the 
 ENR fell, dumped that charge onto RBL. RXO dipped below 90 % of VDD for 40 ps after ENR fell,
 which the slack counts as a late settling.
 
-The holder is now a weak inverter from RXO to a node HOLD (PMOS 0.15/1 um, NMOS 0.15/5 um),
-always driven, and a minimum transmission gate from HOLD to RBL that is off while ENR is high.
-During a read RBL sees only the two drains of the gate, and HOLD follows RXO to the level just
-read, so when the gate closes again HOLD and RBL agree and nothing is shared. The NMOS length
-trades the fight against the gate load on RXO: 4, 5 and 6 um gave fight ratios of 5.3, 6.4 and
-7.4 and read window slacks of 907, 869 and 830 ps at ss_cold.
+A weak inverter from RXO to a node HOLD, always driven, with a minimum transmission gate from
+HOLD to RBL that is off while ENR is high, removed the glitch. During a read RBL sees only the
+two drains of the gate, and no node floats. With the long NMOS (0.15/5 um) as the inverter's
+own device, ``fight`` gave 6.38 at ss_cold and ``access`` a window slack of 869 ps at ss_cold
+and 835 ps at 105 C. The review of that holder found its 0.75 um2 gate on RXO had cost about
+190 ps of window, and that HOLD, loaded by the same long device, lagged RXO by 0.8 to 1.2 ns. At
+ss, 1.08 V, 105 C HOLD was still at 0.30 V when ENR fell on a read of 0, and RXO took a kick of
+65 mV as the output latch closed.
 
-With 5 um, ``signoff sim signoff/outread.toml fight`` on the schematic printed a fight ratio of
-at least 6.38 (ss_cold, pulling RBL up) and 12.4 pulling down, with 30 samples at ss_cold a mean
-of 6.50, a sigma of 0.35 and a mean less 3 sigma of 5.45. The access bench at ss_cold gave
-1.710 ns and a window slack of 869 ps, and 835 ps at 105 C (``signoff sim signoff/outread.toml
-access --corner ss_cold``). Against the previous holder the read is 130 ps slower at ss_cold,
-the price of the 0.75 um2 of gate on RXO.
+The weakness now sits in always-on long devices at the rails (PMOS 0.15/1 um with its gate at
+VSS, NMOS 0.15/5 um with its gate at VDD), each behind a minimum device gated by RXO whose drain
+is HOLD. RXO carries two minimum gates again, and HOLD only minimum drains, so HOLD follows RXO
+quickly. The inner nodes between each pair are tied to their rail through the long device, so
+they never float. On the schematic at ss_cold (scratch copies of the project,
+``signoff sim signoff/outread.toml fight --corner ss_cold`` and ``access --corner ss_cold``)
+this holder gave a fight ratio of 7.19 (30 samples: mean less 3 sigma 6.36), a read access of
+1.549 ns and a window slack of 1096 ps, and 1078 ps at 105 C. The schematic column carries no
+bitline wire, so these read figures are optimistic.
+
+On the extracted column, which adds 15.2 fF of wire on RBL and the drawn devices' own
+capacitance, the same holder gave a fight ratio of 7.12 at ss_cold (30 samples: mean less
+3 sigma 6.23), and the access bench a read access of 2.024 ns with a window slack of 575 ps at
+ss_cold and 1.982 ns with 585 ps at 105 C (``signoff sim signoff/outread.toml access --corner
+ss_cold``). Extraction took about 520 ps of the slack, and the plan's 0.5 ns still holds. The
+other corners are in the notes on the held-RBL benches and in the README.

@@ -19,3 +19,6 @@ The cell's read path and the receiver were resized in the same scratch runs (see
 read speed against leakage). After both changes the ``access`` bench on the slice schematic
 gave a read window slack of 784 ps at ss_cold and 1367 ps at tt, against 401 ps and 1200 ps
 before (``signoff sim signoff/outread.toml access --corner ss_cold``, and ``--corner tt``).
+
+That holder was too strong engaged, and was replaced by a weak inverter behind a transmission
+gate (the note on the holder fight).

@@ -19,3 +19,9 @@ The standby bench sets every state with ``.ic`` instead of writing the array, wh
 from more than 10 minutes to under 4, and the macro benches other than function drive their
 inputs through buffers instead of flip-flops, which shortened the walking-one run at tt from
 697 s to 608 s of CPU.
+
+On the extracted column the power bench at tt stopped at 141.2 ns with a time step too small at
+the inner node of the clock buffer (``sg13g2_buf_8``), in the CI run and again without KLU and
+with ``rshunt=1e12`` (scratch copies of the project, ``signoff sim signoff/outread.toml power
+--corner tt``). With the transient's step, and so its largest time step, cut from 0.2 ns to
+0.1 ns the run finished, at 745 s of CPU and 231.5 uW.

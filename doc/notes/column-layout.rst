@@ -1,0 +1,239 @@
+Column layout
+=============
+
+The drawn column holds the 16 cells of one bit on WBL, WBLB and RBL, with the receiver
+``outread_rx`` and the write driver ``outread_wdrv`` at its foot. It is drawn by
+``layout/outread_column.tcl`` in Magic, and ``make layout`` writes
+``build/gds/outread_column.gds``. Coordinates below are in um, with x across the column and y
+along it, and y = 0 at the centre of row 0's VSS rail.
+
+Array
+-----
+
+Each cell is 5.86 um wide (x from -0.26 to 5.60) and 2.6 um tall. Row r occupies y from 2.6 r
+to 2.6 (r + 1). The odd rows are mirrored about the horizontal axis, so every VSS and VDDA rail
+(metal1, 0.3 um wide) lies on a row boundary and is shared by the two rows beside it, as are
+the substrate tie under each VSS rail and the n-well tie under each VDDA rail. The bitlines and
+the supply straps run along the column on metal3, and the wordlines cross each cell on metal2,
+0.2 um wide at 0.41 um pitch, over the full 5.86 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - layer
+     - position
+   * - WBL, VSS, WBLB, VDDA, RBL
+     - metal3, 0.2 um wide
+     - x = 0, 1.51, 3.02, 3.73, 4.94
+   * - RWL, WWL, RWLB of an even row r
+     - metal2, 0.2 um wide
+     - y = 2.6 r + 1.06, + 1.47, + 1.88
+   * - RWL, WWL, RWLB of an odd row r
+     - metal2, 0.2 um wide
+     - y = 2.6 (r + 1) - 1.06, - 1.47, - 1.88
+
+Foot
+----
+
+The receiver sits directly below the array and shares row 0's VSS rail. Its n devices hang from
+that rail, and its p devices stand on a VDD rail at y = -3.0. The write driver is mirrored below
+the VDD rail, with its own VSS rail at y = -6.62, and the driver's p devices share the receiver's
+n-well. From left to right the receiver holds the local ENR inverter, the RBL inverter and the
+bus holder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L (um)
+     - gate position
+   * - MEP, MEN (ENR inverter)
+     - 0.3/0.13, 0.15/0.13
+     - x = 0.545
+   * - MRP, MRN (RBL inverter)
+     - 0.3/0.13, 0.9/0.13
+     - x = 1.115
+   * - MHPL, MHP, MTP (receiver's p row)
+     - 0.15/1, 0.15/0.13, 0.15/0.13
+     - x = 2.63, 3.375, 3.945
+   * - MTN (receiver's n row)
+     - 0.15/0.13
+     - x = 4.515
+   * - MHN, MHNL (strip at x = 5.215)
+     - 0.15/0.13, 0.15/5
+     - y = -1.05, and y = -1.4 to -6.4
+
+The holder's p stack and MTP share one strip of p diffusion. It runs from the VDD contact at
+x = 1.91 through MHPL and MHP, which meet at HP without a contact, to the HOLD contact at
+x = 3.66, and through MTP to the RBL contact at x = 4.23. MHNL's 5 um gate cannot lie across
+the column, so MHN and MHNL sit on one strip of n diffusion, 0.15 um wide, along the right edge.
+The strip leaves the HOLD contact at (4.80, -0.55), which MTN shares, and ends at a source
+contact on the driver's VSS rail. HN is the stretch of strip between the two gates and has no
+contact. The foot's n-well ends at x = 4.69, and the strip keeps 0.31 um (NW.d) from the n-well
+of a column abutted on its right.
+
+The two long devices are always on. MHNL's gate has a poly contact under the VDD rail at
+x = 4.92, and MHPL's gate continues on poly down to a contact on the bottom VSS rail at
+x = 2.83.
+
+RBL comes down from the array on metal3, jogs from x = 4.94 to 4.23 and drops through via stacks
+onto the RBL contacts of MTN and MTP. Metal1 takes it from the n contact to the RBL inverter's
+gate. HOLD runs on metal1 from the n contact to x = 5.33, down the right edge to y = -1.9 and
+back to the p contact. RXO runs on metal2 at y = -1.9 from the RBL inverter's drains past the
+contact on MHP's gate to x = 4.92, where it rises to the contact on MHN's gate at y = -1.05. ENR
+and ENRB cross the receiver on metal2 at y = -1.46 and -1.05. The foot's n-well is tied at
+(3.6, -3.8), right of the driver, and the bottom VSS rail carries a substrate tie at x = 3.5.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - WWL0 to WWL15, RWL0 to RWL15, RWLB0 to RWLB15
+     - metal2
+     - each row's track, at the left edge
+   * - VSS
+     - metal3
+     - the strap at x = 1.51
+   * - VDDA
+     - metal3
+     - the strap at x = 3.73
+   * - VDD
+     - metal1
+     - the foot's rail at y = -3.0
+   * - ENR
+     - metal2
+     - the receiver's ENR track at y = -1.46
+   * - RXO
+     - metal1
+     - the receiver output at x = 1.40
+   * - D
+     - metal1
+     - the driver input
+
+Size
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - dimension
+     - value
+   * - width, the pitch across (cell edge to cell edge)
+     - 5.86 um
+   * - row pitch along the column
+     - 2.6 um
+   * - array, 16 rows
+     - 41.6 um
+   * - foot, row 0's VSS rail centre to the bottom VSS rail centre
+     - 6.62 um
+   * - height between the outer rail edges (y from -6.77 to 41.75)
+     - 48.52 um
+   * - bounding box, with the pSD of the two end ties (y from -6.80 to 41.78)
+     - 5.86 by 48.58 um
+   * - area
+     - 284.68 um²
+
+The area is the figure ``outread_column.area_um2`` of ``signoff run signoff/outread_column.toml
+--only project,drawn,lvs,pex,faults``, run on the GDS of ``make netlist layout``. The same run
+found no violation in the kit's KLayout decks, matched the layout to
+``spice/outread_column.spice`` in LVS (176 devices and 54 ports, with the ten devices of
+``outread_rx``), and caught the planted ``swapped_rwl`` fault. The project's rule script
+(``python -m outread.rules``, run by ``make layout``) reports no violation.
+
+Abutment is not checked by the sign-off configuration. The kit's decks (``ihp-sg13g2.drc`` and
+``sg13g2_maximal.drc``, with the switches of the sign-off run, on one thread) were run by hand on
+two placements at 5.86 um pitch and found no violation in either. One placement holds three
+copies in the same orientation. The other mirrors the middle copy about the vertical axis, so
+that two right edges and two left edges meet.
+
+Capacitance
+-----------
+
+The figures come from the extracted layout, the netlist that the pex check of the sign-off run
+above wrote (``netlists/outread_column.spice`` in the run's folder). Magic extracts wire
+capacitance only (metal and poly), and gate and junction capacitance come from the device
+models. A net's figure is the sum of every capacitor in that netlist with the net on either
+terminal, whatever the other terminal is (VSS, which is also the substrate, VDD, VDDA or another
+signal). A coupling between two of the nets below is therefore counted in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to VSS, VDD and VDDA (fF)
+     - to other signals (fF)
+   * - RBL
+     - 15.23
+     - 6.56
+     - 8.67
+   * - WBL
+     - 7.94
+     - 4.92
+     - 3.02
+   * - WBLB
+     - 11.18
+     - 7.08
+     - 4.10
+   * - RWL8
+     - 2.27
+     - 0.31
+     - 1.96
+   * - RWLB8
+     - 2.22
+     - 0.39
+     - 1.83
+   * - WWL8
+     - 3.52
+     - 0.38
+     - 3.14
+   * - HOLD (``xrx_hold``)
+     - 0.83
+     - 0.36
+     - 0.47
+
+Row 8 stands for every row. Over the 16 rows RWL ranges from 2.266 to 2.273 fF, RWLB from 2.220 to
+2.221 fF and WWL from 3.515 to 3.518 fF. Of a row's WWL figure, 1.34 fF is coupling to its RWL and
+1.34 fF to its RWLB, the neighbouring metal2 tracks. The largest part of HOLD's figure to other
+signals is 0.23 fF to RXO, the holder's own input. The whole column carries 141.72 fF of wire
+capacitance, the figure ``outread_column.wiring_fF`` of the same run.
+
+Column bench
+------------
+
+The ``column`` bench simulates the extracted column alone, writes every row and reads it back in
+both polarities, and prints ``bit_errors``. Each corner was run once, one after the other, with
+``signoff sim signoff/outread_column.toml column --corner CORNER -j 1 --out FOLDER`` on the
+layout above, which ``signoff sim`` extracts again for the run. CPU time is the user and system
+time that ``/usr/bin/time -v`` gave for the whole command, on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bit_errors
+     - bits_checked
+     - CPU time (s)
+   * - tt
+     - 0
+     - 33
+     - 119.7
+   * - ss_cold
+     - 0
+     - 33
+     - 107.7
+   * - ff_hot
+     - 0
+     - 33
+     - 101.0
+
+The 33 bits are the 16 rows read once in each polarity and one read of row 0 ahead of the first
+read of a 1, which is scored like the others.

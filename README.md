@@ -72,13 +72,18 @@ means that every failing item is on the pending list `signoff/pending`.
 |---|---|
 | `make typical` | netlists the schematics and runs the function bench at tt |
 | `make corners` | the function and walk benches at the five corners, and at ss, 1.08 V, 105 C |
-| `make mc` | the write-margin and hold-SNM benches with 300 mismatch samples |
-| `make check` | what CI runs: the tests, the generated-file checks and `signoff run` |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges (`doc/crossings.rst`) |
+| `make mc` | the write-margin, hold-SNM, fight and rblleak benches with 300 mismatch samples |
+| `make check` | the tests, the generated-file checks and `signoff run` on the macro |
 | `make netlist` | the leaf schematics to `build/netlist/` |
+| `make layout` | draws the column with Magic into `build/gds/outread_column.gds` and measures LU.b and the wide-metal spacings on it (`python3 -m outread.rules`) |
+| `make extract` | extracts the drawn column and runs its `column` bench at tt |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test`, builds the
-netlists, checks the generated files and runs `signoff run` on `signoff/outread.toml`. It prints
-the pending list and its own wall time.
+netlists and the layout, checks the generated files and runs `signoff run` on both
+configurations, `signoff/outread.toml` (the macro) and `signoff/outread_column.toml` (the drawn
+column: DRC, LVS, extraction, the `column` bench and the layout fault). It prints the pending
+list and its own wall time. The layout tools Magic, Netgen and KLayout must be on the machine.
 
 ## Ports and timing
 
@@ -103,8 +108,16 @@ low, because their enable is not-CLK gated by a replica wordline driven from ENR
 | timing | value | set by |
 |---|---|---|
 | setup, CE, WE, A and D to CLK rising (t_su) | 0.40 ns | the WE path to the ENW gate at ss, 1.08 V |
-| hold after CLK rising | not characterised yet | the latches close about 60 ps after CLK rising at tt |
+| hold, CE, WE, A and D after CLK rising (t_h) | 0 ns | the input latches at ff, 1.32 V, -40 C: a hold time of -6.25 ps, with LE falling 41.5 ps after CLK rising |
 | read window | CLK high | ENR is high while CLK is high |
+
+The hold time was found by the `hold` bench, which moves every input a set delay after CLK
+rising and halves the delay between a passing and a failing run. Its largest value over the
+five corners and the crossings of the ranges is -6.25 ps, at ff, 1.32 V, -40 C. There a kit
+flip-flop (`sg13g2_dfrbpq_1`) on the same clock changes its output 100 ps after CLK rising, so
+inputs launched that way hold with a margin of 106.3 ps, which leaves room for clock skew
+between the launching flip-flops and the macro (row `hold_margin_fast_cold`, at least 50 ps;
+the runs are listed in `doc/crossings.rst`).
 
 The setup time covers the A, CE, WE and D paths at every corner. With every input switched
 0.30 ns before CLK at ss_cold, the latched write select settled only 23 ps ahead of the clock at
@@ -124,15 +137,26 @@ from a kit flip-flop on CLK rising, which is the hold case.
 | receiver and bus holder | xschem | `xschem/outread_rx.sch` |
 | output latch | xschem | `xschem/outread_olat.sch` |
 | wordline load of one cell | xschem | `xschem/outread_wlcap.sch` |
+| wordline load of 15 cells (kit devices with m of 15) | xschem | `xschem/outread_wlload.sch` |
+| ENR load of 15 receivers and output latches | xschem | `xschem/outread_enrload.sch` |
+| column layout (16 cells, receiver, write driver) | Magic Tcl | `layout/outread_column.tcl` |
 | row decoder | SPICE | `spice/outread_rowdec.spice` |
 | control | SPICE, with PDK standard cells for the clock buffer and the enable gates | `spice/outread_ctrl.spice` |
 | column, slice, macro | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_column.spice`, `spice/outread_slice.spice`, `spice/outread_macro.spice` |
 
-Wire loads are the PDK's `cparasitic`, at 0.2 fF per um of line over a planned cell pitch of
-3.6 um along a wordline and 3.0 um along a bitline: 11.5 fF on each wordline and 9.6 fF on
-each bitline. The slice holds the control block, the row decoder, the far-end column (bit 15)
-with its output latch, the wordline load of the other 15 columns on every row
-(`outread_wlcap`), and the other 15 output latches and the full-width wire on ENR.
+The column is drawn at a pitch of 5.86 um and 2.6 um a row, and every bench simulates its
+extraction (capacitance, `signoff/outread.toml` names its layout). The extraction carries the
+column's own bitline and wordline wires: 15.2 fF on RBL, 7.9 fF on WBL and 11.2 fF on WBLB, and
+3.52 fF of WWL, 2.27 fF of RWL and 2.22 fF of RWLB a row. The column's schematic carries no wire
+load. The slice holds the control block, the row decoder, the far-end column (bit 15) with its
+output latch, the wordline load of the other 15 columns on every row (`outread_wlload`, with the
+extracted wordline capacitance of 15 columns as the PDK's `cparasitic`), and the load of the
+other 15 receivers and output latches with the full-width wire on ENR (`outread_enrload`).
+
+![column layout](doc/outread_column.png)
+
+The column layout, drawn by `layout/outread_column.tcl` (`doc/plot_layout.py` drew the picture):
+the 16 rows above, with the receiver and the write driver at the foot.
 
 ## Verification
 
@@ -149,11 +173,15 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 |---|---|---|
 | function | slice from a supply ramp: checkerboard, inverse and walking one, 96 cycles at 200 MHz, inputs launched by flip-flops on CLK rising | bit_errors, bits_checked |
 | walk | macro: walking one written to every word and read back on all 16 outputs | bit_errors, bits_checked |
-| access | slice: CE, WE, A and D switched exactly t_su before CLK rising, far row read both ways | t_access_ns, rise, fall, rwl_skew_ps, bit_errors |
+| access | slice: CE, WE, A and D switched exactly t_su before CLK rising, far row read both ways after RBL has been held at the opposite rail | t_access_ns, window_slack_ps, rwl_skew_ps, bit_errors |
 | bwm, hsnm, ncurve | cell in DC | bwm_mv; hsnm_mv; svnm_mv, sinm_ua, wtv_mv, wti_ua |
 | standby | macro, every cell, RBL and output latch set by `.ic`, clock stopped, 25 ns settled, 15 ns averaged, checkerboard and its inverse | i_array_ua, i_macro_ua |
 | power | macro, random reads and writes at 200 MHz | p_avg_uw |
 | energy | macro, alternating against repeated data | repeat_to_alternate_pct |
+| fight | column: the cell's read path against the engaged holder with RBL at the receiver threshold, both polarities | fight_ratio, holder_load_ff |
+| rblleak | column: RBL held 1 us against 16 cells storing the opposite value, both polarities | holder_to_leak_ratio, rbl_excursion_mv, rxo_flips |
+| skew | column with its row's load: far row read with RWLB on time, 50 ps late and 50 ps early at the cell's pins | bit_errors, access_change_ps |
+| column (`signoff/outread_column.toml`) | extracted column alone, inputs through kit cells, every row written and read both ways | bit_errors |
 
 Rows that are not met yet, and every part of the specification that is not built yet, are
 listed in `signoff/pending` with their best figure or their reason. The project's review of the
