@@ -106,8 +106,9 @@ and stands in ``signoff/pending``.
        one is 32 cycles, energy uses 2 x 8 reads, each bench has a CPU budget, and the
        transient benches use KLU, without which every run at -40 C took two to three times
        longer.
-     - the CI wall time that ``.ci/run`` prints. The function, access, power and energy benches
-       are still over their CPU budgets (pending).
+     - the CI wall time that ``.ci/run`` prints, 1147 s on a clean clone with the extracted
+       column. The function, access, power and energy benches are still over their CPU budgets
+       (pending).
    * - R12
      - The slice loaded ENR with one output latch instead of 16, so access read fast.
      - minor
@@ -155,7 +156,8 @@ come from ``signoff run`` on both configurations unless the row names a scratch 
      - serious
      - The read path was sped up (V2 to V4). The access bench prints ``window_slack_ps``.
      - rows ``read_window_slack`` (every corner) and ``read_window_slack_ss_hot``, on the
-       extracted column.
+       extracted column: 575.2 ps at ss_cold, 585.1 ps at ss, 1.08 V, 105 C, and 931 ps or
+       more at the other corners.
    * - V2
      - The holder's always-on long devices hung their channels on RBL, and the series node of
        the off leg floated.
@@ -164,6 +166,8 @@ come from ``signoff run`` on both configurations unless the row names a scratch 
        ENR is high. Its weakness is in always-on long devices at the rails, behind minimum
        devices on RXO. Reviewed first (H1 to H3 below).
      - ``fight`` (ratio and ``holder_load_ff``), ``rblleak``, and the access window slack.
+       The fight ratio is 7.12 or more at the corners and 5.91 at fs, 1.08 V, -40 C, on the
+       extracted column.
    * - V3
      - A read of 1 was limited by the cell's pass gate, and RBL reached only 76 % of VDD when
        ENR fell at ss_cold.

@@ -9,3 +9,14 @@ low storage node rose far enough during the sweep to bend the curve back through
 The pull-downs were widened to w = 0.3 um (access w = 0.2 um). The ``ncurve`` bench on the
 schematic (``signoff sim signoff/outread.toml ncurve --corner CORNER``) then gave one curve with three crossings: SVNM 394 mV, SINM 45.8 uA, WTV 691 mV and
 WTI -4.23 uA at ff_hot, and 410 mV, 71.1 uA, 627 mV and -4.01 uA at tt.
+
+The read path change later narrowed the pull-downs back to 0.2 um, for the array leakage (the
+note on array leakage), and the five crossings came back at ff_hot, at 0.279, 0.549, 0.634,
+0.731 and 1.304 V (``signoff sim signoff/outread.toml ncurve --corner ff_hot`` on the
+schematic, where the margin code refused the curve). The pull-downs were left at 0.2 um. The
+N-curve holds WWL high with both write bitlines at VDD, the read condition of a 6T cell, and
+this cell never meets it: a read does not open the write accesses, every write drives all 16
+columns of the row from the write drivers, and those drive WBL and WBLB from D and its
+complement at all times. The hold margin with WWL low is judged by ``hold_snm`` and the write
+by ``write_margin``. At tt and ss_cold the curve still has three crossings: SVNM 383 mV and
+400 mV, SINM 52.6 uA and 39.9 uA, WTV 619 mV and 540 mV, WTI -3.59 uA and -2.58 uA.

@@ -17,42 +17,62 @@ so repeated data costs almost no bitline energy.
 
 ## Results
 
-All figures below come from the schematic view, with estimated wire loads, and from one run of
-`signoff run signoff/outread.toml` (the CI run) unless the row says otherwise. No layout is
-drawn yet, so no figure is from an extracted netlist. Limits are the specification's. The
+Every figure below comes from one clean-clone CI run, `signoff run` on `signoff/outread.toml`
+and `signoff/outread_column.toml`, unless its row says otherwise. The view column says what was
+simulated: "extracted" is the drawn column extracted with its capacitance, inside the slice or
+the macro whose other blocks are schematics with estimated wire loads, and "schematic" is the
+cell alone. Limits are the specification's, and rows without a limit are the project's. The
 column "ss 105" is ss at 1.08 V and 105 C.
 
-| figure | limit | tt | ss_cold | ss 105 | ff_hot | sf_hot | fs_hot |
-|---|---|---|---|---|---|---|---|
-| bit errors, function bench (slice, 48 bits read) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| bit errors, walking one on the macro (256 bits read) | 0 | 0 | 0 | | 0 | 0 | 0 |
-| bit errors, every input at t_su (access bench, 10 reads) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q, worst edge (ns) | 4.0 at ss_cold | 1.251 | 2.202 | 2.047 | 0.904 | 1.610 | 1.569 |
-| RWL to RWLB skew, far column (ps) | | 13.4 | 8.3 | 15.0 | 14.9 | 19.5 | 15.7 |
-| bitline write margin, mean - 3 sigma of 30 samples (mV) | 120 min at ss_cold | | 288.1 | | | | |
-| hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | 150 min at ff_hot | | | | 327.1 | | |
-| standby current, array (uA) | 1.0 at ff_hot | | | | 0.806 | | |
-| standby current, whole macro (uA) | | | | | 2.81 | | |
-| average power, 200 MHz, random reads and writes (uW) | 400 at tt | 202.3 | | | | | |
-| read energy, alternating data (fJ a read) | | 1281 | 986 | | 1758 | 1031 | 1028 |
-| read energy, repeated data (fJ a read) | | 574 | 455 | | 752 | 466 | 462 |
-| repeated over alternating read energy (%) | 40 (stretch) | 44.8 | 46.2 | | 42.8 | 45.2 | 44.9 |
+| figure | view | limit | tt | ss_cold | ss 105 | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| bit errors, function bench (slice, 48 bits read) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors, walking one on the macro (256 bits read) | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
+| bit errors, every input at t_su (access bench, 10 reads) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.188 | 2.024 | 1.982 | 0.841 | 1.534 | 1.526 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1229 | 575.2 | 585.1 | 1501 | 938.1 | 931.3 |
+| RWL to RWLB skew at the far column (ps) | extracted | | 8.0 | 11.6 | 7.3 | 13.0 | 25.0 | 3.9 |
+| fight ratio, cell against the engaged holder | extracted | 4 min | 9.09 | 7.12 | | 16.14 | 11.72 | 10.68 |
+| holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 21472 | 27047 | | 210.7 | 317.8 | 512.7 |
+| receiver output flips in 1 us holds | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
+| bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
+| bitline write margin, mean - 3 sigma of 30 samples (mV) | schematic | 120 min at ss_cold | | 295.8 | | | | |
+| hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | schematic | 150 min at ff_hot | | | | 324.4 | | |
+| standby current, array (uA) | extracted | 1.0 at ff_hot | | | | 0.902 | | |
+| standby current, whole macro (uA) | extracted | | | | | 2.94 | | |
+| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 231.5 | | | | | |
+| read energy, alternating data (fJ a read) | extracted | | 1474 | 1178 | | 1936 | 1211 | 1206 |
+| read energy, repeated data (fJ a read) | extracted | | 826 | 662 | | 1077 | 675 | 671 |
+| repeated over alternating read energy (%) | extracted | 40 (stretch) | 56.0 | 56.2 | | 55.7 | 55.8 | 55.6 |
+| bit errors, drawn column alone, every row both ways (33 bits) | extracted | 0 | 0 | 0 | | 0 | | |
 
-The N-curve of the cell is not judged by a row and was run alone with
-`signoff sim signoff/outread.toml ncurve --corner CORNER`:
+The mismatch rows of the held read bitline sit where the corner and crossing runs gave the
+lowest ratio. The fight ratio with 30 samples at fs, 1.08 V, -40 C is 5.28 at mean less
+3 sigma (limit 4), and the holder to leakage ratio with 30 samples at ff_hot is 161.0 (limit 3),
+both on the extracted column. The input hold margin to a kit flip-flop launch at ff, 1.32 V,
+-40 C is 106.3 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
+its schematic in LVS, and covers 284.68 um2 (5.86 um by 48.58 um). The runs of every block at
+the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
+passives against the transistors) are in `doc/crossings.rst`. The CI run took 1147 s of wall
+time on 8 cores.
+
+The N-curve of the cell (WWL high, both write bitlines at VDD) is not judged by a row, because
+the cell never meets that condition: the write drivers drive WBL and WBLB from D and its
+complement at all times. It was run alone on the schematic with `signoff sim
+signoff/outread.toml ncurve --corner CORNER`:
 
 | corner | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
 |---|---|---|---|---|
-| tt | 410 | 71.1 | 627 | -4.01 |
-| ss_cold | 416 | 52.5 | 548 | -2.89 |
-| ff_hot | 394 | 45.8 | 691 | -4.23 |
+| tt | 383 | 52.6 | 619 | -3.59 |
+| ss_cold | 400 | 39.9 | 540 | -2.58 |
+| ff_hot | five crossings, no single answer (`doc/notes/ncurve-extra-crossings.rst`) | | | |
 
-The stretch energy ratio is missed, and the design's own targets are missed in the read path.
-A scratch run of the slice at tt gave CLK to ENR 0.21 ns (target 0.25), ENR to the far RWL
-0.23 ns (target 0.12), RWL to the receiver output 0.58 to 0.60 ns and receiver to Q 0.15 to
-0.21 ns (targets 0.40 and 0.12), so access is 1.25 ns against a 1.0 ns target at tt and 2.20 ns
-against 2.0 ns at ss_cold, well inside the 4.0 ns limit. Standby is 0.81 uA against a 0.6 uA
-target. Unmet rows and parts not built yet are listed in `signoff/pending`.
+The stretch energy ratio is missed: a read of repeated data costs 56 % of a read of
+alternating data, because the periphery and the wordlines switch on every read whatever the
+data. The design's own targets are missed too. Access is 1.19 ns against a 1.0 ns target at
+tt and 2.02 ns against 2.0 ns at ss_cold, well inside the 4.0 ns limit, and the array's
+standby current is 0.90 uA against a 0.6 uA target. Unmet rows and parts not built yet are
+listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -181,6 +201,7 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 | fight | column: the cell's read path against the engaged holder with RBL at the receiver threshold, both polarities | fight_ratio, holder_load_ff |
 | rblleak | column: RBL held 1 us against 16 cells storing the opposite value, both polarities | holder_to_leak_ratio, rbl_excursion_mv, rxo_flips |
 | skew | column with its row's load: far row read with RWLB on time, 50 ps late and 50 ps early at the cell's pins | bit_errors, access_change_ps |
+| hold | slice: every input moved a set delay after CLK rising, the delay halved between a pass and a fail; a kit flip-flop's launch delay beside it | t_hold_ps, hold_margin_ps |
 | column (`signoff/outread_column.toml`) | extracted column alone, inputs through kit cells, every row written and read both ways | bit_errors |
 
 Rows that are not met yet, and every part of the specification that is not built yet, are
