@@ -106,8 +106,8 @@ and stands in ``signoff/pending``.
        one is 32 cycles, energy uses 2 x 8 reads, each bench has a CPU budget, and the
        transient benches use KLU, without which every run at -40 C took two to three times
        longer.
-     - the CI wall time that ``.ci/run`` prints, 1147 s on a clean clone with the extracted
-       column. The function, access, power and energy benches are still over their CPU budgets
+     - the CI wall time that ``.ci/run`` prints, 1147 s and 1285 s in two clean-clone runs with
+       the extracted column. The function, access, power and energy benches are still over their CPU budgets
        (pending).
    * - R12
      - The slice loaded ENR with one output latch instead of 16, so access read fast.

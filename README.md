@@ -53,7 +53,7 @@ both on the extracted column. The input hold margin to a kit flip-flop launch at
 -40 C is 106.3 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
 its schematic in LVS, and covers 284.68 um2 (5.86 um by 48.58 um). The runs of every block at
 the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
-passives against the transistors) are in `doc/crossings.rst`. The CI run took 1147 s of wall
+passives against the transistors) are in `doc/crossings.rst`. Two clean-clone CI runs took 1147 s and 1285 s of wall
 time on 8 cores.
 
 The N-curve of the cell (WWL high, both write bitlines at VDD) is not judged by a row, because
@@ -128,16 +128,17 @@ low, because their enable is not-CLK gated by a replica wordline driven from ENR
 | timing | value | set by |
 |---|---|---|
 | setup, CE, WE, A and D to CLK rising (t_su) | 0.40 ns | the WE path to the ENW gate at ss, 1.08 V |
-| hold, CE, WE, A and D after CLK rising (t_h) | 0 ns | the input latches at ff, 1.32 V, -40 C: a hold time of -6.25 ps, with LE falling 41.5 ps after CLK rising |
+| hold, CE, WE, A and D after CLK rising (t_h) | 0 ns | the input latches: the largest hold time found, 0 ps at sf, 1.08 V, -40 C, to within 3.125 ps |
 | read window | CLK high | ENR is high while CLK is high |
 
 The hold time was found by the `hold` bench, which moves every input a set delay after CLK
 rising and halves the delay between a passing and a failing run. Its largest value over the
-five corners and the crossings of the ranges is -6.25 ps, at ff, 1.32 V, -40 C. There a kit
-flip-flop (`sg13g2_dfrbpq_1`) on the same clock changes its output 100 ps after CLK rising, so
-inputs launched that way hold with a margin of 106.3 ps, which leaves room for clock skew
-between the launching flip-flops and the macro (row `hold_margin_fast_cold`, at least 50 ps;
-the runs are listed in `doc/crossings.rst`).
+five corners and the crossings of the ranges is 0 ps, at sf, 1.08 V, -40 C (runs of `signoff
+sim` on the slice with the extracted column, listed in `doc/crossings.rst`). The least margin
+to inputs launched by a kit flip-flop (`sg13g2_dfrbpq_1`) on the same clock is at ff, 1.32 V,
+-40 C. There the flip-flop changes its output 100 ps after CLK rising against a hold time of
+-6.25 ps, so such inputs hold with a margin of 106.3 ps, which is what clock skew between the
+launching flip-flops and the macro may take (row `hold_margin_fast_cold`, at least 50 ps).
 
 The setup time covers the A, CE, WE and D paths at every corner. With every input switched
 0.30 ns before CLK at ss_cold, the latched write select settled only 23 ps ahead of the clock at
