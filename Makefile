@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/outread_%.spice)
 
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 
-.PHONY: all setup netlist generated typical corners crossings mc check test clean layout extract
+.PHONY: all setup netlist generated typical corners crossings mc check test clean layout extract model bist bist-bench flow flow-bench datasheet
 
 all: netlist
 
@@ -62,10 +62,10 @@ crossings: netlist generated layout
 	done
 
 mc: netlist setup
-	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300
-	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300
-	$(SIGNOFF) sim $(CONFIG) fight --corner ss_cold --samples 300
-	$(SIGNOFF) sim $(CONFIG) rblleak --corner ff_hot --samples 300
+	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300 --out build/mc/bwm
+	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300 --out build/mc/hsnm
+	$(SIGNOFF) sim $(CONFIG) fight --corner ss_cold --samples 300 --out build/mc/fight
+	$(SIGNOFF) sim $(CONFIG) rblleak --corner ff_hot --samples 300 --out build/mc/rblleak
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -85,6 +85,31 @@ layout:
 extract: netlist layout
 	$(SIGNOFF) extract signoff/outread_column.toml outread_column
 	$(SIGNOFF) sim signoff/outread_column.toml column --corner tt
+
+# the model at tt: access against supply and RBL load, checked against the transistors at twice
+# the RBL load and at 1.0 V; tables in build/model
+model: netlist generated layout
+	$(SIGNOFF) sim benches/model.toml model_sweep --corner tt --out build/model/signoff
+	@cat build/model/access_checks.csv
+
+# the March controller's cocotb bench against the model memory, outputs in build/bist
+bist: setup
+	$(PYTHON) tests/bist/run.py --list
+
+bist-bench:
+	@$(PYTHON) tests/bist/run.py
+
+# the March controller through the stock ORFS flow, timed at the slow and fast corners
+flow:
+	flow/run_flow.sh
+	@echo "logs, reports and the layout are in build/flow"
+
+flow-bench:
+	@flow/run_flow.sh
+
+# reads the outputs of signoff run on both configurations, make mc and make model
+datasheet: setup
+	$(PYTHON) doc/datasheet.py --build build
 
 clean:
 	rm -rf build

@@ -1,5 +1,8 @@
 outread rblleak: the bus holder holding RBL against 16 cells that store the opposite value
 .option klu
+* at the default tolerance 8 of 300 mismatch samples at ff_hot stopped in the supply ramp with a
+* time step too small at a kit buffer's inner node
+.option reltol=1e-4
 .include $ROOT/spice/outread_column.spice
 
 .param t_ramp=2n

@@ -73,14 +73,22 @@ and stands in ``signoff/pending``.
      - serious
      - Row-stripe data background (data XOR A0) in the self-test, and a held-RBL fault on an
        inner row in the model's memory.
-     - ``bist`` bench, not built yet (pending).
+     - ``bist`` bench (``make bist``, cocotb in Icarus against ``outread/memory.py``): the
+       tests ``held_rbl_whole_row`` (row 10) and ``held_rbl_one_column`` (row 6) each report
+       the right first failing address and bit, and
+       ``tests/test_memory.py`` shows a solid background missing the same fault. Row
+       ``logic_bench`` in every ``signoff run``.
    * - R8
      - The planted logic fault (down elements counting up) passes on a fault-free memory and
        on single-cell faults.
      - serious
      - The model's memory injects coupling faults both ways and an address-decoder fault, and
        the bench checks each element's address order.
-     - ``bist`` bench and its fault entry, not built yet (pending).
+     - ``bist`` bench: the coupling tests with the aggressor above and below the victim, the
+       decoder tests and ``element_order``, which checks each element's address order. The
+       fault entry ``march_up`` (down elements counting up) fails four of them
+       (``element_order``, both aggressor-above coupling tests and ``reset_during_run``) and
+       so row ``logic_bench``, in the fault check of every ``signoff run``.
    * - R9
      - On the slice the shared periphery dominates the read energy, so the repeated to
        alternating ratio read about 89 %.

@@ -5,7 +5,7 @@
 + ENR ENW VDD VSS
 
 * clock buffer
-xclkbuf CLKI CLK VDD VSS sg13g2_buf_4
+xclkbuf CLKI CLK VDD VSS sg13g2_buf_2
 
 * input latches, transparent while CLK is low and every wordline is low
 xlce CE CEL LE LEB VDD VSS outread_latch
@@ -42,12 +42,13 @@ xenwb ENWB CLKI WR VDD VSS sg13g2_nand2_1
 xenw ENW ENWB VDD VSS sg13g2_inv_4
 
 * latch-reopen replica: a row driver always selected, loaded as the far end of a real row
+* LE watches only RWLR and WWLR, so RWLBR is left unloaded and the cells' RWLB gates are
+* tied off, to avoid charging a full row of them on every read.
 xreplica VDD VDD ENR ENW WWLR RWLR RWLBR VDD VSS outread_rowdrv
-xrload WWLR RWLR RWLBR VDD VSS outread_wlload
-xrloadfar WWLR RWLR RWLBR VDD VSS outread_wlcap
+xrload WWLR RWLR VDD VDD VSS outread_wlload
+xrloadfar WWLR RWLR VDD VDD VSS outread_wlcap
 xcwwlr WWLR VSS cparasitic c=11.52f
 xcrwlr RWLR VSS cparasitic c=11.52f
-xcrwlbr RWLBR VSS cparasitic c=11.52f
 
 * latch enable pair
 * CLK goes straight to the NOR so the latches close before the upstream flip-flops

@@ -84,7 +84,8 @@ make test        # the project's tests (pytest)
 ```
 
 The following tools must be on the machine: ngspice 45, xschem, the IHP SG13G2 PDK under
-`$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command. Only a
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run signoff/outread.toml` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the pending list `signoff/pending`.
 
@@ -93,11 +94,15 @@ means that every failing item is on the pending list `signoff/pending`.
 | `make typical` | netlists the schematics and runs the function bench at tt |
 | `make corners` | the function and walk benches at the five corners, and at ss, 1.08 V, 105 C |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges (`doc/crossings.rst`) |
-| `make mc` | the write-margin, hold-SNM, fight and rblleak benches with 300 mismatch samples |
+| `make mc` | the write-margin, hold-SNM, fight and rblleak benches with 300 mismatch samples, each into `build/mc/BENCH` |
 | `make check` | the tests, the generated-file checks and `signoff run` on the macro |
 | `make netlist` | the leaf schematics to `build/netlist/` |
 | `make layout` | draws the column with Magic into `build/gds/outread_column.gds` and measures LU.b and the wide-metal spacings on it (`python3 -m outread.rules`) |
 | `make extract` | extracts the drawn column and runs its `column` bench at tt |
+| `make model` | sweeps the model's access at tt against supply and RBL load, and checks it against the transistors at twice the RBL load and at 1.0 V (`build/model/`) |
+| `make bist` | the March C- self-test controller's cocotb bench in Icarus, against the model's memory |
+| `make flow` | the self-test controller through the kit's stock OpenROAD flow at 200 MHz (`build/flow/`) |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run`, `make mc` and `make model` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test`, builds the
 netlists and the layout, checks the generated files and runs `signoff run` on both
@@ -204,10 +209,37 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 | skew | column with its row's load: far row read with RWLB on time, 50 ps late and 50 ps early at the cell's pins | bit_errors, access_change_ps |
 | hold | slice: every input moved a set delay after CLK rising, the delay halved between a pass and a fail; a kit flip-flop's launch delay beside it | t_hold_ps, hold_margin_ps |
 | column (`signoff/outread_column.toml`) | extracted column alone, inputs through kit cells, every row written and read both ways | bit_errors |
+| model (command) | the model's block simulations at the corner, the model, and the access bench on the slice at the same corner (`doc/model.rst`, `doc/margin_model.rst`) | model_access_ns, transistor_access_ns, access_error_pct, vmin_v, margin means and sigmas |
+| bist (command) | cocotb in Icarus: the March C- controller against the model's memory with injected faults, and the reset test | failures |
+| flow (command) | the stock ORFS flow on the March C- controller at 200 MHz, timed at the slow and fast Liberty corners with a 5 % derate | worst_slack_ns, route_violations |
 
 Rows that are not met yet, and every part of the specification that is not built yet, are
 listed in `signoff/pending` with their best figure or their reason. The project's review of the
 plan is in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+
+## Model
+
+`outread/model.py` computes the read access from block simulations made at the corner: clock
+to ENR and the far wordline's rise from the control block and the row decoder, the cell's
+read current against RBL and its wordline, RBL's capacitance and the receiver's threshold from
+the extracted column, and the receiver and output latch delays against the current into RBL.
+It integrates RBL's swing from these and adds the delays. `outread/statistics.py` gives the mean
+and sigma of the write margin, the hold SNM and the fight ratio from each device's threshold
+sensitivity and the PDK's mismatch figures, and from them the expected failing bits in 32 kb
+against VDD and Vmin. The equations, the blocks and the comparisons with the transistors and
+with 300-sample Monte Carlo runs are in `doc/model.rst` and `doc/margin_model.rst`.
+
+## Self-test logic
+
+`rtl/outread_march.sv` is a March C- controller (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0;
+r0) for the macro's CE, WE, A, D and Q, on a row-stripe background: the word written as 0 at
+address A is A0 repeated, so consecutive reads expect opposite data and every read must move
+RBL. It reports done, fail, and the first failing address and its lowest failing bit. The
+cocotb bench `tests/bist/march_bench.py` runs it in Icarus against `outread/memory.py`, which
+injects stuck-at, transition, coupling (aggressor above and below the victim), address-decoder
+and held-RBL faults. `tests/bist/run.py` prints `failures`, counting every listed test that
+failed or did not run. `flow/run_flow.sh` takes the controller through the kit's stock ORFS flow
+at 200 MHz and times the routed layout at the slow and fast corners.
 
 ## References
 
