@@ -29,32 +29,50 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | bit errors, function bench (slice, 48 bits read) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bit errors, walking one on the macro (256 bits read) | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, every input at t_su (access bench, 10 reads) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.188 | 2.024 | 1.982 | 0.841 | 1.534 | 1.526 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1229 | 575.2 | 585.1 | 1501 | 938.1 | 931.3 |
-| RWL to RWLB skew at the far column (ps) | extracted | | 8.0 | 11.6 | 7.3 | 13.0 | 25.0 | 3.9 |
+| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.185 | 2.023 | 1.976 | 0.838 | 1.525 | 1.527 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1241 | 590.2 | 605.8 | 1514 | 958.3 | 941.3 |
+| RWL to RWLB skew at the far column (ps) | extracted | | 8.1 | 8.7 | 6.5 | 13.1 | 25.8 | 4.0 |
 | fight ratio, cell against the engaged holder | extracted | 4 min | 9.09 | 7.12 | | 16.14 | 11.72 | 10.68 |
-| holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 21472 | 27047 | | 210.7 | 317.8 | 512.7 |
+| holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 21830 | 27495 | | 210.6 | 316.9 | 512.7 |
 | receiver output flips in 1 us holds | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bitline write margin, mean - 3 sigma of 30 samples (mV) | schematic | 120 min at ss_cold | | 295.8 | | | | |
 | hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | schematic | 150 min at ff_hot | | | | 324.4 | | |
 | standby current, array (uA) | extracted | 1.0 at ff_hot | | | | 0.902 | | |
-| standby current, whole macro (uA) | extracted | | | | | 2.94 | | |
-| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 231.5 | | | | | |
-| read energy, alternating data (fJ a read) | extracted | | 1474 | 1178 | | 1936 | 1211 | 1206 |
-| read energy, repeated data (fJ a read) | extracted | | 826 | 662 | | 1077 | 675 | 671 |
-| repeated over alternating read energy (%) | extracted | 40 (stretch) | 56.0 | 56.2 | | 55.7 | 55.8 | 55.6 |
+| standby current, whole macro (uA) | extracted | | | | | 2.92 | | |
+| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 224.8 | | | | | |
+| read energy, alternating data (fJ a read) | extracted | | 1425 | 1138 | | 1881 | 1169 | 1167 |
+| read energy, repeated data (fJ a read) | extracted | | 773 | 622 | | 1012 | 632 | 629 |
+| repeated over alternating read energy (%) | extracted | 40 (stretch) | 54.3 | 54.7 | | 53.8 | 54.0 | 54.0 |
 | bit errors, drawn column alone, every row both ways (33 bits) | extracted | 0 | 0 | 0 | | 0 | | |
+| read access, worst edge (ns) | model | | 1.161 | 1.991 | | 0.827 | 1.512 | 1.478 |
+| model against the extracted column, access (%) | model | 15 | 2.68 | 4.02 | | 1.32 | 0.84 | 3.19 |
+| Vmin, fewer than one failing bit expected in 32 kb (V) | model | 0.9 (stretch) | 0.512 | 0.660 | | 0.5 or lower | 0.524 | 0.5 or lower |
+| fight ratio, mean - 3 sigma, cell and schematic receiver (ratio) | model | | | 6.38 | | | | |
+| March C- bench, tests failed | RTL | 0 | 0 | | | | | |
+| stock flow at 200 MHz, worst slack over slow and fast corners, 5 % derate (ns) | routed | 0 min | 0.148 | | | | | |
+| stock flow, detailed-route violations | routed | 0 | 0 | | | | | |
 
 The mismatch rows of the held read bitline sit where the corner and crossing runs gave the
 lowest ratio. The fight ratio with 30 samples at fs, 1.08 V, -40 C is 5.28 at mean less
-3 sigma (limit 4), and the holder to leakage ratio with 30 samples at ff_hot is 161.0 (limit 3),
+3 sigma (limit 4), and the holder to leakage ratio with 30 samples at ff_hot is 160.9 (limit 3),
 both on the extracted column. The input hold margin to a kit flip-flop launch at ff, 1.32 V,
--40 C is 106.3 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
+-40 C is 110.1 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
 its schematic in LVS, and covers 284.68 um2 (5.86 um by 48.58 um). The runs of every block at
 the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
-passives against the transistors) are in `doc/crossings.rst`. Two clean-clone CI runs took 1147 s and 1285 s of wall
-time on 8 cores.
+passives against the transistors) are in `doc/crossings.rst`. The clean-clone CI run took 1472 s
+of wall time on 8 cores.
+
+The datasheet, `doc/datasheet.md`, gives every figure with its view and run, the margin
+distributions of the 300-sample `make mc` runs beside the model's, and the model's sweeps. It
+was written by `make datasheet` from the outputs of that CI run and of `make mc` and `make
+model` on the circuits of the same commit. The
+model's Vmin at ff_hot and fs_hot is the bottom of its supply sweep, 0.5 V, where fewer than one
+failing bit is still expected. The planted faults of the macro configuration are the holder
+drawn too strong, caught by the model's fight ratio (0.906 against at least 4 at ss_cold), and
+the March controller counting up in its down elements, caught by the March bench (4 tests
+failed). The write accesses drawn like the pull-ups raise the write margin instead of lowering
+it, so that fault stays a listed miss.
 
 The N-curve of the cell (WWL high, both write bitlines at VDD) is not judged by a row, because
 the cell never meets that condition: the write drivers drive WBL and WBLB from D and its
@@ -67,11 +85,14 @@ signoff/outread.toml ncurve --corner CORNER`:
 | ss_cold | 400 | 39.9 | 540 | -2.58 |
 | ff_hot | five crossings, no single answer (`doc/notes/ncurve-extra-crossings.rst`) | | | |
 
-The stretch energy ratio is missed: a read of repeated data costs 56 % of a read of
-alternating data, because the periphery and the wordlines switch on every read whatever the
-data. The design's own targets are missed too. Access is 1.19 ns against a 1.0 ns target at
-tt and 2.02 ns against 2.0 ns at ss_cold, well inside the 4.0 ns limit, and the array's
-standby current is 0.90 uA against a 0.6 uA target. Unmet rows and parts not built yet are
+The stretch energy ratio is missed: a read of repeated data costs 54 % of a read of
+alternating data, because ENR, the wordlines and the rest of the periphery switch on every read
+whatever the data. Three attempts at the periphery's energy are recorded in
+`doc/notes/energy-ratio-attempts.rst`: two landed and took the ratio from 56 % to 54 %, and
+the split of a repeated read there shows that sizing alone cannot reach 40 %. The design's own
+targets are missed too. Access is 1.19 ns against a 1.0 ns target at tt and 2.02 ns against
+2.0 ns at ss_cold, well inside the 4.0 ns limit, and the array's standby current is 0.90 uA
+against a 0.6 uA target. Unmet rows and parts not built yet are
 listed in `signoff/pending`.
 
 ## Set-up and use
@@ -139,11 +160,15 @@ low, because their enable is not-CLK gated by a replica wordline driven from ENR
 The hold time was found by the `hold` bench, which moves every input a set delay after CLK
 rising and halves the delay between a passing and a failing run. Its largest value over the
 five corners and the crossings of the ranges is 0 ps, at sf, 1.08 V, -40 C (runs of `signoff
-sim` on the slice with the extracted column, listed in `doc/crossings.rst`). The least margin
+sim` on the slice with the extracted column, listed in `doc/crossings.rst`). The clock buffer
+and the replica row changed after those runs (`doc/notes/energy-ratio-attempts.rst`), and the
+bench was run again at three of them: 0 ps at sf, 1.08 V, -40 C and -28.1 ps at fs, 1.08 V,
+-40 C (`signoff sim signoff/outread.toml hold --corner sf_hot,fs_hot --at temp=-40`), and
+-9.4 ps at ff, 1.32 V, -40 C in CI. The other crossings were not run again. The least margin
 to inputs launched by a kit flip-flop (`sg13g2_dfrbpq_1`) on the same clock is at ff, 1.32 V,
--40 C. There the flip-flop changes its output 100 ps after CLK rising against a hold time of
--6.25 ps, so such inputs hold with a margin of 106.3 ps, which is what clock skew between the
-launching flip-flops and the macro may take (row `hold_margin_fast_cold`, at least 50 ps).
+-40 C. There the flip-flop changes its output 100 ps after CLK rising, so such inputs hold with
+a margin of 110.1 ps, which is what clock skew between the launching flip-flops and the macro
+may take (row `hold_margin_fast_cold`, at least 50 ps).
 
 The setup time covers the A, CE, WE and D paths at every corner. With every input switched
 0.30 ns before CLK at ss_cold, the latched write select settled only 23 ps ahead of the clock at
