@@ -47,8 +47,9 @@ xenw ENW ENWB VDD VSS sg13g2_inv_4
 xreplica VDD VDD ENR ENW WWLR RWLR RWLBR VDD VSS outread_rowdrv
 xrload WWLR RWLR VDD VDD VSS outread_wlload
 xrloadfar WWLR RWLR VDD VDD VSS outread_wlcap
-xcwwlr WWLR VSS cparasitic c=11.52f
-xcrwlr RWLR VSS cparasitic c=11.52f
+* the wires of a drawn row, 16 columns of the extracted 3.52 fF (WWL) and 2.27 fF (RWL)
+xcwwlr WWLR VSS cparasitic c=56.32f
+xcrwlr RWLR VSS cparasitic c=36.32f
 
 * latch enable pair
 * CLK goes straight to the NOR so the latches close before the upstream flip-flops
@@ -56,7 +57,7 @@ xcrwlr RWLR VSS cparasitic c=11.52f
 xle LE CLK RWLR WWLR VDD VSS sg13g2_nor3_2
 xleb LEB LE VDD VSS sg13g2_inv_4
 
-* LE and LEB run across the 16 columns, 58 um at 0.2 fF/um
-xcle LE VSS cparasitic c=11.52f
-xcleb LEB VSS cparasitic c=11.52f
+* LE and LEB run across the 16 drawn columns, 93.8 um at 0.2 fF/um
+xcle LE VSS cparasitic c=18.76f
+xcleb LEB VSS cparasitic c=18.76f
 .ends outread_ctrl

@@ -154,21 +154,19 @@ low, because their enable is not-CLK gated by a replica wordline driven from ENR
 | timing | value | set by |
 |---|---|---|
 | setup, CE, WE, A and D to CLK rising (t_su) | 0.40 ns | the WE path to the ENW gate at ss, 1.08 V |
-| hold, CE, WE, A and D after CLK rising (t_h) | 0 ns | the input latches: the largest hold time found, 0 ps at sf, 1.08 V, -40 C, to within 3.125 ps |
+| hold, CE, WE, A and D after CLK rising (t_h) | 16 ps | the input latches: the largest hold time found, 15.6 ps at sf, 1.08 V, -40 C, to within 3.125 ps |
 | read window | CLK high | ENR is high while CLK is high |
 
 The hold time was found by the `hold` bench, which moves every input a set delay after CLK
-rising and halves the delay between a passing and a failing run. Its largest value over the
-five corners and the crossings of the ranges is 0 ps, at sf, 1.08 V, -40 C (runs of `signoff
-sim` on the slice with the extracted column, listed in `doc/crossings.rst`). The clock buffer
-and the replica row changed after those runs (`doc/notes/energy-ratio-attempts.rst`), and the
-bench was run again at three of them: 0 ps at sf, 1.08 V, -40 C and -28.1 ps at fs, 1.08 V,
--40 C (`signoff sim signoff/outread.toml hold --corner sf_hot,fs_hot --at temp=-40`), and
--9.4 ps at ff, 1.32 V, -40 C in CI. The other crossings were not run again. The least margin
-to inputs launched by a kit flip-flop (`sg13g2_dfrbpq_1`) on the same clock is at ff, 1.32 V,
--40 C. There the flip-flop changes its output 100 ps after CLK rising, so such inputs hold with
-a margin of 110.1 ps, which is what clock skew between the launching flip-flops and the macro
-may take (row `hold_margin_fast_cold`, at least 50 ps).
+rising and halves the delay between a passing and a failing run. Its largest value is 15.6 ps,
+at sf, 1.08 V, -40 C, over the five processes at -40 C, sf, fs and ff at 105 C, tt at 27 C,
+ss at 105 C and ff at 1.08 V, -40 C (`signoff sim signoff/outread.toml hold` at each, on the
+slice with the extracted column). It was 0 ps before the latch enable wires were given the
+drawn column's width (`doc/notes/control-wire-loads.rst`). The least margin to inputs launched
+by a kit flip-flop (`sg13g2_dfrbpq_1`) on the same clock is at ff, 1.32 V, -40 C. There the
+flip-flop changes its output 100 ps after CLK rising against a hold time of 0 ps, so such
+inputs hold with a margin of 99.9 ps, which is what clock skew between the launching
+flip-flops and the macro may take (row `hold_margin_fast_cold`, at least 50 ps).
 
 The setup time covers the A, CE, WE and D paths at every corner. With every input switched
 0.30 ns before CLK at ss_cold, the latched write select settled only 23 ps ahead of the clock at
