@@ -115,7 +115,7 @@ and stands in ``signoff/pending``.
        transient benches use KLU, without which every run at -40 C took two to three times
        longer.
      - the CI wall time that ``.ci/run`` prints, 1147 s and 1285 s in two clean-clone runs with
-       the extracted column, and 1472 s once the model, March and flow benches were added. The
+       the extracted column, and 1472 s and 1495 s once the model, March and flow benches were added. The
        function, walk, access, power and energy benches are still over their CPU budgets
        (pending).
    * - R12

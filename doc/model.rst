@@ -87,21 +87,21 @@ point and at two points off it. The last run (``signoff sim benches/model.toml m
    * - fitted
      - 1.2
      - 1
-     - 1.1606
-     - 1.1853
-     - 2.68
+     - 1.1605
+     - 1.1842
+     - 2.59
    * - twice the RBL load
      - 1.2
      - 2
-     - 1.3131
-     - 1.3769
-     - 5.40
+     - 1.3130
+     - 1.3786
+     - 5.35
    * - low supply
      - 1.0
      - 1
-     - 1.8771
-     - 1.9044
-     - 3.46
+     - 1.8770
+     - 1.9045
+     - 3.53
 
 For twice the load an extra kit capacitor equal to the drawn RBL wire (15.2 fF) is added inside
 a copy of the extracted column. The model reads fast at every point, most at twice the load,

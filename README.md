@@ -29,9 +29,9 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | bit errors, function bench (slice, 48 bits read) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bit errors, walking one on the macro (256 bits read) | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, every input at t_su (access bench, 10 reads) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.185 | 2.023 | 1.976 | 0.838 | 1.525 | 1.527 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1241 | 590.2 | 605.8 | 1514 | 958.3 | 941.3 |
-| RWL to RWLB skew at the far column (ps) | extracted | | 8.1 | 8.7 | 6.5 | 13.1 | 25.8 | 4.0 |
+| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.184 | 2.022 | 1.978 | 0.837 | 1.528 | 1.524 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1241 | 593.8 | 604.6 | 1513 | 959.9 | 942.7 |
+| RWL to RWLB skew at the far column (ps) | extracted | | 8.7 | 8.8 | 9.0 | 13.8 | 26.1 | 3.9 |
 | fight ratio, cell against the engaged holder | extracted | 4 min | 9.09 | 7.12 | | 16.14 | 11.72 | 10.68 |
 | holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 21830 | 27495 | | 210.6 | 316.9 | 512.7 |
 | receiver output flips in 1 us holds | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
@@ -40,13 +40,13 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | schematic | 150 min at ff_hot | | | | 324.4 | | |
 | standby current, array (uA) | extracted | 1.0 at ff_hot | | | | 0.902 | | |
 | standby current, whole macro (uA) | extracted | | | | | 2.92 | | |
-| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 224.8 | | | | | |
-| read energy, alternating data (fJ a read) | extracted | | 1425 | 1138 | | 1881 | 1169 | 1167 |
-| read energy, repeated data (fJ a read) | extracted | | 773 | 622 | | 1012 | 632 | 629 |
-| repeated over alternating read energy (%) | extracted | 40 (stretch) | 54.3 | 54.7 | | 53.8 | 54.0 | 54.0 |
+| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 239.3 | | | | | |
+| read energy, alternating data (fJ a read) | extracted | | 1476 | 1178 | | 1941 | 1213 | 1212 |
+| read energy, repeated data (fJ a read) | extracted | | 829 | 674 | | 1072 | 679 | 677 |
+| repeated over alternating read energy (%) | extracted | 40 (stretch) | 56.1 | 57.2 | | 55.2 | 56.0 | 55.8 |
 | bit errors, drawn column alone, every row both ways (33 bits) | extracted | 0 | 0 | 0 | | 0 | | |
 | read access, worst edge (ns) | model | | 1.161 | 1.991 | | 0.827 | 1.512 | 1.478 |
-| model against the extracted column, access (%) | model | 15 | 2.68 | 4.02 | | 1.32 | 0.84 | 3.19 |
+| model against the extracted column, access (%) | model | 15 | 2.59 | 3.94 | | 1.14 | 0.99 | 3.02 |
 | Vmin, fewer than one failing bit expected in 32 kb (V) | model | 0.9 (stretch) | 0.512 | 0.660 | | 0.5 or lower | 0.524 | 0.5 or lower |
 | fight ratio, mean - 3 sigma, cell and schematic receiver (ratio) | model | | | 6.38 | | | | |
 | March C- bench, tests failed | RTL | 0 | 0 | | | | | |
@@ -57,10 +57,10 @@ The mismatch rows of the held read bitline sit where the corner and crossing run
 lowest ratio. The fight ratio with 30 samples at fs, 1.08 V, -40 C is 5.28 at mean less
 3 sigma (limit 4), and the holder to leakage ratio with 30 samples at ff_hot is 160.9 (limit 3),
 both on the extracted column. The input hold margin to a kit flip-flop launch at ff, 1.32 V,
--40 C is 110.1 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
+-40 C is 99.9 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
 its schematic in LVS, and covers 284.68 um2 (5.86 um by 48.58 um). The runs of every block at
 the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
-passives against the transistors) are in `doc/crossings.rst`. The clean-clone CI run took 1472 s
+passives against the transistors) are in `doc/crossings.rst`. The clean-clone CI run took 1495 s
 of wall time on 8 cores.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its view and run, the margin
@@ -85,11 +85,13 @@ signoff/outread.toml ncurve --corner CORNER`:
 | ss_cold | 400 | 39.9 | 540 | -2.58 |
 | ff_hot | five crossings, no single answer (`doc/notes/ncurve-extra-crossings.rst`) | | | |
 
-The stretch energy ratio is missed: a read of repeated data costs 54 % of a read of
+The stretch energy ratio is missed: a read of repeated data costs 55 to 57 % of a read of
 alternating data, because ENR, the wordlines and the rest of the periphery switch on every read
 whatever the data. Three attempts at the periphery's energy are recorded in
-`doc/notes/energy-ratio-attempts.rst`: two landed and took the ratio from 56 % to 54 %, and
-the split of a repeated read there shows that sizing alone cannot reach 40 %. The design's own
+`doc/notes/energy-ratio-attempts.rst`. Two landed and took the ratio at tt from 56.0 % to
+54.3 %, and the split of a repeated read there shows that sizing alone cannot reach 40 %. The
+replica row then got the wires of a drawn row (`doc/notes/control-wire-loads.rst`), which
+brought it back to 56.1 %. The design's own
 targets are missed too. Access is 1.19 ns against a 1.0 ns target at tt and 2.02 ns against
 2.0 ns at ss_cold, well inside the 4.0 ns limit, and the array's standby current is 0.90 uA
 against a 0.6 uA target. Unmet rows and parts not built yet are

@@ -74,14 +74,14 @@ CE, WE, A and D are sampled at CLK rising and the operation runs while CLK is hi
 
 | figure | view | run | limit | tt | ss_cold | ss_cold, 105 C | ff_hot | ff_hot, -40 C | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup time applied, every input to CLK rising, t_su (ns) | extracted | macro sign-off, access | – | 0.3982 | 0.3958 | 0.3974 | 0.3989 | – | 0.3974 | 0.3964 |
+| setup time applied, every input to CLK rising, t_su (ns) | extracted | macro sign-off, access | – | 0.3994 | 0.3947 | 0.3959 | 0.3987 | – | 0.397 | 0.3991 |
 | bit errors, every input switched t_su before CLK rising | extracted | macro sign-off, access | at most 0 | 0 | 0 | – | 0 | – | 0 | 0 |
-| hold time, every input after CLK rising, t_h (ps) | extracted | macro sign-off, hold | – | – | – | – | – | -9.375 | – | – |
-| hold margin to a kit flip-flop launch (ps) | extracted | macro sign-off, hold | at least 50 at ff_hot, -40 C | – | – | – | – | 110.1 | – | – |
-| read access, CLK to Q, Q rising (ns) | extracted | macro sign-off, access | – | 1.165 | 2.023 | 1.96 | 0.7744 | – | 1.502 | 1.462 |
-| read access, CLK to Q, Q falling (ns) | extracted | macro sign-off, access | – | 1.185 | 2.021 | 1.976 | 0.8377 | – | 1.525 | 1.527 |
-| read access, CLK to Q, worst edge (ns) | extracted | macro sign-off, access | at most 4 at ss_cold; at most 4 at ss_cold, 105 C | 1.185 | 2.023 | 1.976 | 0.8377 | – | 1.525 | 1.527 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | macro sign-off, access | at least 250; at least 250 at ss_cold, 105 C | 1241 | 590.2 | 605.8 | 1514 | – | 958.3 | 941.3 |
+| hold time, every input after CLK rising, t_h (ps) | extracted | macro sign-off, hold | – | – | – | – | – | 0 | – | – |
+| hold margin to a kit flip-flop launch (ps) | extracted | macro sign-off, hold | at least 50 at ff_hot, -40 C | – | – | – | – | 99.94 | – | – |
+| read access, CLK to Q, Q rising (ns) | extracted | macro sign-off, access | – | 1.166 | 2.022 | 1.959 | 0.7743 | – | 1.509 | 1.458 |
+| read access, CLK to Q, Q falling (ns) | extracted | macro sign-off, access | – | 1.184 | 2.019 | 1.978 | 0.8366 | – | 1.528 | 1.524 |
+| read access, CLK to Q, worst edge (ns) | extracted | macro sign-off, access | at most 4 at ss_cold; at most 4 at ss_cold, 105 C | 1.184 | 2.022 | 1.978 | 0.8366 | – | 1.528 | 1.524 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | macro sign-off, access | at least 250; at least 250 at ss_cold, 105 C | 1241 | 593.8 | 604.6 | 1513 | – | 959.9 | 942.7 |
 | bit errors, pattern set at a 5 ns cycle (slice) | extracted | macro sign-off, function | at most 0; at most 0 at ss_cold, 105 C | 0 | 0 | 0 | 0 | – | 0 | 0 |
 | bits read, pattern set (slice) | extracted | macro sign-off, function | – | 48 | 48 | 48 | 48 | – | 48 | 48 |
 | bit errors, walking one at a 5 ns cycle (macro) | extracted | macro sign-off, walk | at most 0 | 0 | 0 | – | 0 | – | 0 | 0 |
@@ -93,12 +93,12 @@ The standby testbench sets every cell, RBL and output latch, stops the clock and
 
 | figure | view | run | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| average power, random reads and writes at 200 MHz (uW) | extracted | macro sign-off, power | at most 400 at tt | 224.8 | – | – | – | – |
+| average power, random reads and writes at 200 MHz (uW) | extracted | macro sign-off, power | at most 400 at tt | 239.3 | – | – | – | – |
 | standby current, array, clock stopped (uA) | extracted | macro sign-off, standby | at most 1 at ff_hot | – | – | 0.9018 | – | – |
 | standby current, whole macro, clock stopped (uA) | extracted | macro sign-off, standby | – | – | – | 2.918 | – | – |
-| read energy, alternating data (fJ a read) | extracted | macro sign-off, energy | – | 1425 | 1138 | 1881 | 1169 | 1167 |
-| read energy, repeated data (fJ a read) | extracted | macro sign-off, energy | – | 773.3 | 621.9 | 1012 | 631.7 | 629.4 |
-| repeated over alternating read energy (%) | extracted | macro sign-off, energy | at most 40 (stretch) | 54.27 (missed, stretch) | 54.66 (missed, stretch) | 53.78 (missed, stretch) | 54.03 (missed, stretch) | 53.95 (missed, stretch) |
+| read energy, alternating data (fJ a read) | extracted | macro sign-off, energy | – | 1476 | 1178 | 1941 | 1213 | 1212 |
+| read energy, repeated data (fJ a read) | extracted | macro sign-off, energy | – | 828.8 | 674.2 | 1072 | 678.9 | 676.7 |
+| repeated over alternating read energy (%) | extracted | macro sign-off, energy | at most 40 (stretch) | 56.14 (missed, stretch) | 57.24 (missed, stretch) | 55.23 (missed, stretch) | 55.98 (missed, stretch) | 55.85 (missed, stretch) |
 
 ## Margins
 
@@ -137,7 +137,7 @@ RBL has three failures of its own instead of those of a precharged bitline. The 
 | fight ratio, cell against the engaged holder | extracted | macro sign-off, fight | at least 4 | 9.086 | 7.12 | – | 16.14 | 11.72 | 10.68 |
 | holder to leakage ratio, 16 cells against the holder | extracted | macro sign-off, rblleak | at least 3 | 21830 | 27495 | – | 210.6 | 316.9 | 512.7 |
 | receiver output flips in 1 us holds | extracted | macro sign-off, rblleak | at most 0 | 0 | 0 | – | 0 | 0 | 0 |
-| RWL to RWLB skew at the far column (ps) | extracted | macro sign-off, access | – | 8.1 | 8.74 | 6.51 | 13.09 | 25.84 | 3.98 |
+| RWL to RWLB skew at the far column (ps) | extracted | macro sign-off, access | – | 8.72 | 8.77 | 8.95 | 13.78 | 26.12 | 3.87 |
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | macro sign-off, skew | at most 0 | 0 | 0 | – | 0 | 0 | 0 |
 | largest slow-down of RWL to receiver output with +-50 ps of skew (ps) | extracted | macro sign-off, skew | – | 12.38 | 15.35 | – | 11.05 | 15.43 | 11 |
 
@@ -147,18 +147,18 @@ The Python model (`outread/model.py`) integrates RBL from the cell and holder cu
 
 | figure | view | run | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| model read access, worst edge (ns) | model | macro sign-off, model | – | 1.161 | 1.991 | 0.8267 | 1.512 | 1.478 |
-| transistor read access, worst edge (ns) | extracted | macro sign-off, model | – | 1.185 | 2.023 | 0.8377 | 1.525 | 1.527 |
-| model against transistors, access (%) | model and extracted | macro sign-off, model | at most 15 | 2.68 | 4.02 | 1.32 | 0.84 | 3.19 |
+| model read access, worst edge (ns) | model | macro sign-off, model | – | 1.161 | 1.991 | 0.8271 | 1.512 | 1.478 |
+| transistor read access, worst edge (ns) | extracted | macro sign-off, model | – | 1.184 | 2.022 | 0.8366 | 1.528 | 1.524 |
+| model against transistors, access (%) | model and extracted | macro sign-off, model | at most 15 | 2.59 | 3.94 | 1.14 | 0.99 | 3.02 |
 | model Vmin, fewer than one failing bit in 32 kb (V) | model | macro sign-off, model | at most 0.9 (stretch) | 0.5125 | 0.6598 | 0.5 | 0.5241 | 0.5 |
 
 `make model` sweeps the model at tt against supply and RBL load (`build/model/access_sweep.csv`), and checks points of the sweep against the access testbench on the slice with the extracted column, whose RBL is loaded with the extra capacitance (`build/model/access_checks.csv`).
 
 | point | VDD (V) | RBL load (x) | model (ns) | transistors (ns) | error (%) |
 |---|---|---|---|---|---|
-| fitted | 1.2 | 1 | 1.161 | 1.185 | 2.68 |
-| double_load | 1.2 | 2 | 1.313 | 1.377 | 5.4 |
-| low_supply | 1 | 1 | 1.877 | 1.904 | 3.46 |
+| fitted | 1.2 | 1 | 1.161 | 1.184 | 2.59 |
+| double_load | 1.2 | 2 | 1.313 | 1.379 | 5.35 |
+| low_supply | 1 | 1 | 1.877 | 1.905 | 3.53 |
 
 ![read access against supply and RBL load](datasheet_access.png)
 
@@ -210,30 +210,30 @@ Macro sign-off (`signoff run signoff/outread.toml`):
 |---|---|---|---|---|---|---|
 | `no_bit_errors_typical` | `function.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
 | `no_bit_errors` | `function.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `read_access` | `access.t_access_ns` | at most 4 ns | 2.023 ns | ss_cold | extracted | met |
+| `read_access` | `access.t_access_ns` | at most 4 ns | 2.022 ns | ss_cold | extracted | met |
 | `write_margin` | `bwm.bwm_mv` | at least 120 mV | 295.8 mV | ss_cold, mean - 3 sigma of 30 samples | schematic | met |
 | `hold_snm` | `hsnm.hsnm_mv` | at least 150 mV | 324.4 mV | ff_hot, 1.08 V, mean - 3 sigma of 30 samples | schematic | met |
 | `standby_current` | `standby.i_array_ua` | at most 1 uA | 0.9018 uA | ff_hot | extracted | met |
-| `average_power` | `power.p_avg_uw` | at most 400 uW | 224.8 uW | tt | extracted | met |
-| `model_access_agreement` | `model.access_error_pct` | at most 15 % | 4.02 % | ss_cold | model and extracted | met |
+| `average_power` | `power.p_avg_uw` | at most 400 uW | 239.3 uW | tt | extracted | met |
+| `model_access_agreement` | `model.access_error_pct` | at most 15 % | 3.94 % | ss_cold | model and extracted | met |
 | `model_vmin` | `model.vmin_v` | at most 0.9 V (stretch) | 0.6598 V | ss_cold | model | met (stretch) |
-| `read_energy_ratio` | `energy.repeat_to_alternate_pct` | at most 40 % (stretch) | 54.66 % | ss_cold | extracted | missed (stretch) |
+| `read_energy_ratio` | `energy.repeat_to_alternate_pct` | at most 40 % (stretch) | 57.24 % | ss_cold | extracted | missed (stretch) |
 | `logic_bench` | `bist.failures` | at most 0 tests | 0 tests | tt | RTL | met |
 | `logic_slack` | `flow.worst_slack_ns` | at least 0 ns | 0.1479 ns | tt | routed layout | met |
 | `logic_routed` | `flow.route_violations` | at most 0 violations | 0 violations | tt | routed layout | met |
 | `no_bit_errors_ss_hot` | `function.bit_errors` | at most 0 bits | 0 bits | ss_cold, 105 C | extracted | met |
-| `read_access_ss_hot` | `access.t_access_ns` | at most 4 ns | 1.976 ns | ss_cold, 105 C | extracted | met |
+| `read_access_ss_hot` | `access.t_access_ns` | at most 4 ns | 1.978 ns | ss_cold, 105 C | extracted | met |
 | `macro_bit_errors` | `walk.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
 | `setup_bit_errors` | `access.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `read_window_slack` | `access.window_slack_ps` | at least 250 ps | 590.2 ps | ss_cold | extracted | met |
-| `read_window_slack_ss_hot` | `access.window_slack_ps` | at least 250 ps | 605.8 ps | ss_cold, 105 C | extracted | met |
+| `read_window_slack` | `access.window_slack_ps` | at least 250 ps | 593.8 ps | ss_cold | extracted | met |
+| `read_window_slack_ss_hot` | `access.window_slack_ps` | at least 250 ps | 604.6 ps | ss_cold, 105 C | extracted | met |
 | `fight_ratio` | `fight.fight_ratio` | at least 4 | 7.12 | ss_cold | extracted | met |
 | `fight_ratio_mismatch` | `fight.fight_ratio` | at least 4 | 5.285 | fs_hot, -40 C, mean - 3 sigma of 30 samples | extracted | met |
 | `holder_to_leak_ratio` | `rblleak.holder_to_leak_ratio` | at least 3 | 210.6 | ff_hot | extracted | met |
 | `holder_to_leak_ratio_mismatch` | `rblleak.holder_to_leak_ratio` | at least 3 | 160.9 | ff_hot, mean - 3 sigma of 30 samples | extracted | met |
 | `rxo_flips` | `rblleak.rxo_flips` | at most 0 crossings | 0 crossings | tt | extracted | met |
 | `skew_bit_errors` | `skew.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `hold_margin_fast_cold` | `hold.hold_margin_ps` | at least 50 ps | 110.1 ps | ff_hot, -40 C | extracted | met |
+| `hold_margin_fast_cold` | `hold.hold_margin_ps` | at least 50 ps | 99.94 ps | ff_hot, -40 C | extracted | met |
 | `model_fight_ratio` | `model.fight_ratio_mean_minus_3sigma` | at least 4 | 6.38 | ss_cold | model | met |
 
 Column sign-off (`signoff run signoff/outread_column.toml`):
