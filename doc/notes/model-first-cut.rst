@@ -21,4 +21,4 @@ characterises the drawn receiver (the extracted column with RBL brought out) wit
 currents into RBL, looked up at the net current at the threshold. RBL's capacitance also comes
 from the extracted column. The model then read 1.164 ns and 1.157 ns at tt, 2.6 % fast, and
 within 3 % at ss_cold, ff_hot and fs_hot in scratch runs of the blocks against the access
-figures of the last CI run.
+figures of the clean-clone CI run before this change (extracted column).
