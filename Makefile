@@ -37,10 +37,10 @@ generated: setup
 	$(PYTHON) spice/gen_netlists.py --check
 	$(PYTHON) -m outread.patterns check
 
-typical: netlist generated
+typical: netlist generated layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-corners: netlist generated
+corners: netlist generated layout
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) function --corner $$corner || exit 1; \
 		$(SIGNOFF) sim $(CONFIG) walk --corner $$corner || exit 1; \
@@ -61,7 +61,7 @@ crossings: netlist generated layout
 		done; \
 	done
 
-mc: netlist setup
+mc: netlist setup layout
 	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300 --out build/mc/bwm
 	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300 --out build/mc/hsnm
 	$(SIGNOFF) sim $(CONFIG) fight --corner ss_cold --samples 300 --out build/mc/fight
@@ -70,7 +70,7 @@ mc: netlist setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test netlist generated
+check: test netlist generated layout
 	$(SIGNOFF) run $(CONFIG)
 
 # magic exits 0 after a script error, so the old GDS is removed first and the new one checked
@@ -94,7 +94,7 @@ model: netlist generated layout
 
 # the March controller's cocotb bench against the model memory, outputs in build/bist
 bist: setup
-	$(PYTHON) tests/bist/run.py --list
+	$(PYTHON) tests/bist/run.py --list --check
 
 bist-bench:
 	@$(PYTHON) tests/bist/run.py

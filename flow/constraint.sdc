@@ -16,10 +16,12 @@ set control_inputs [get_ports {rst_n start}]
 set_input_delay {*}$outside -max 1.25 $control_inputs
 set_input_delay {*}$outside -min 0.10 $control_inputs
 
-# q leaves the macro's output latch, which settles before ENR falls at the end of the read
-# window, about 2.5 ns after CLK rising at ss_cold, so it gets half the period
-set_input_delay {*}$outside -max 2.50 [get_ports {q[*]}]
-set_input_delay {*}$outside -min 0.10 [get_ports {q[*]}]
+# q gets the macro's read access limit, and the controller captures it a cycle after the read;
+# the cocotb bench reads both figures from here and holds q unknown between them
+set q_budget_ns 4.0
+set q_hold_ns 0.10
+set_input_delay {*}$outside -max $q_budget_ns [get_ports {q[*]}]
+set_input_delay {*}$outside -min $q_hold_ns [get_ports {q[*]}]
 
 set_output_delay {*}$outside -max 1.25 [all_outputs]
 set_output_delay {*}$outside -min 0.00 [all_outputs]

@@ -39,6 +39,12 @@ class HeldRead:
     mask: int
 
 
+@dataclasses.dataclass(frozen=True)
+class Bridge:
+    first: int
+    second: int
+
+
 class Memory:
     def __init__(self, fill=0):
         if isinstance(fill, int):
@@ -51,6 +57,7 @@ class Memory:
         self.transitions = []
         self.couplings = []
         self.held_reads = []
+        self.bridges = []
         self.decoder = {}
 
     # fault injection
@@ -93,6 +100,15 @@ class Memory:
             raise ValueError(f"mask {mask:#x} is not a set of columns")
         self.held_reads.append(HeldRead(row, mask))
 
+    def bridge(self, first, second):
+        """Outputs first and second are shorted as a wired AND: both read as the AND of the two
+        bits that the output latch holds."""
+        self._check(0, first)
+        self._check(0, second)
+        if first == second:
+            raise ValueError("a bridge needs two different outputs")
+        self.bridges.append(Bridge(first, second))
+
     # port
 
     def clock(self, ce, we, address, data):
@@ -114,12 +130,19 @@ class Memory:
                 held |= fault.mask
         stored = 0 if row is None else self.cells[row]
         self.q = (self.q & held) | (stored & ~held & WORD_MASK)
-        return self.q
+        return self._outputs(self.q)
 
     def peek(self, row):
         return self.cells[row]
 
     # internals
+
+    def _outputs(self, word):
+        for fault in self.bridges:
+            mask = (1 << fault.first) | (1 << fault.second)
+            if word & mask != mask:
+                word &= ~mask
+        return word
 
     def _check(self, row, bit):
         if not 0 <= row < WORDS:

@@ -18,6 +18,7 @@ module outread_march (
 
     // elements: w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; r0
     localparam logic [2:0] LAST_ELEMENT = 3'd5;
+    localparam logic [15:0] BACKGROUND = 16'h5555;
 
     logic       start_seen;
     logic       running;
@@ -25,9 +26,14 @@ module outread_march (
     logic [3:0] address;
     logic       write_phase;
 
+    logic        read_valid;
+    logic [15:0] read_word;
+    logic [3:0]  read_address;
+
     logic        check_valid;
     logic [15:0] check_word;
     logic [3:0]  check_address;
+    logic [15:0] q_sampled;
 
     logic        down;
     logic        single_op;
@@ -60,20 +66,25 @@ module outread_march (
     // start may be a one-clock pulse or a level. The status outputs hold until the next run.
     assign launch = start && !start_seen && !busy;
 
-    // The word for a stored 0 at address A is {16{A[0]}}, so consecutive reads expect opposite
-    // data and a row whose read leaves RBL held cannot pass.
+    // The word for a stored 0 at address A is 5555 hex, inverted where A[0] is 1, so consecutive
+    // reads expect opposite data (a row whose read leaves RBL held cannot pass) and neighbouring
+    // bits always differ (a bridge between two outputs cannot pass).
     assign ce = running;
     assign we = running && writing;
     assign a  = address;
-    assign d  = running ? {16{address[0] ^ write_value}} : 16'd0;
+    assign d  = running ? BACKGROUND ^ {16{address[0] ^ write_value}} : 16'd0;
 
     // first failing bit, lowest index wins
-    assign mismatch = q ^ check_word;
+    // An unknown bit takes the else branch in simulation, so an X on Q is a failure.
+    assign mismatch = q_sampled ^ check_word;
 
     always_comb begin
         lowest_bit = 4'd0;
         for (int bit_index = 15; bit_index >= 0; bit_index--) begin
-            if (mismatch[bit_index]) lowest_bit = 4'(bit_index);
+            if (!mismatch[bit_index]) begin
+            end else begin
+                lowest_bit = 4'(bit_index);
+            end
         end
     end
 
@@ -115,16 +126,25 @@ module outread_march (
         end
     end
 
-    // Q of a read is compared one clock after the macro samples the read
+    // Q of a read is captured one clock after the macro samples the read and compared in the
+    // cycle after that, so Q may take the whole cycle less a flip-flop's setup.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            read_valid    <= 1'b0;
+            read_word     <= 16'd0;
+            read_address  <= 4'd0;
             check_valid   <= 1'b0;
             check_word    <= 16'd0;
             check_address <= 4'd0;
+            q_sampled     <= 16'd0;
         end else begin
-            check_valid   <= running && !writing;
-            check_word    <= {16{address[0] ^ read_value}};
-            check_address <= address;
+            read_valid    <= running && !writing;
+            read_word     <= BACKGROUND ^ {16{address[0] ^ read_value}};
+            read_address  <= address;
+            check_valid   <= read_valid;
+            check_word    <= read_word;
+            check_address <= read_address;
+            q_sampled     <= q;
         end
     end
 
@@ -143,12 +163,15 @@ module outread_march (
             fail_addr <= 4'd0;
             fail_bit  <= 4'd0;
         end else begin
-            if (check_valid && (mismatch != 16'd0) && !fail) begin
-                fail      <= 1'b1;
-                fail_addr <= check_address;
-                fail_bit  <= lowest_bit;
+            if (check_valid && !fail) begin
+                if (mismatch == 16'd0) begin
+                end else begin
+                    fail      <= 1'b1;
+                    fail_addr <= check_address;
+                    fail_bit  <= lowest_bit;
+                end
             end
-            if (busy && !running && check_valid) begin
+            if (busy && !running && !read_valid && check_valid) begin
                 busy <= 1'b0;
                 done <= 1'b1;
             end

@@ -11,21 +11,37 @@ def read(memory, address):
     return memory.clock(1, 0, address, 0)
 
 
-def march(memory, down_elements_count_up=False):
-    """March C- on the row-stripe background; returns the first (address, word) that misread."""
+BACKGROUND = 0x5555
+ELEMENT_NAMES = ("w0", "up r0,w1", "up r1,w0", "down r0,w1", "down r1,w0", "r0")
+
+
+def word_of(address, value, background=BACKGROUND):
+    return background ^ (WORD_MASK if (address & 1) ^ value else 0)
+
+
+def first_failure(memory, down_elements_count_up=False, background=BACKGROUND):
+    """March C- on the row-stripe background; returns the element, address and word of the
+    first read that differs, or None."""
     up = list(range(16))
     down = up if down_elements_count_up else up[::-1]
     elements = [(up, [("w", 0)]), (up, [("r", 0), ("w", 1)]), (up, [("r", 1), ("w", 0)]),
                 (down, [("r", 0), ("w", 1)]), (down, [("r", 1), ("w", 0)]), (up, [("r", 0)])]
-    for order, operations in elements:
+    for name, (order, operations) in zip(ELEMENT_NAMES, elements):
         for address in order:
             for kind, value in operations:
-                word = WORD_MASK if (address & 1) ^ value else 0
+                word = word_of(address, value, background)
                 if kind == "w":
                     write(memory, address, word)
-                elif read(memory, address) != word:
-                    return address, memory.q
+                    continue
+                answer = read(memory, address)
+                if answer != word:
+                    return name, address, answer
     return None
+
+
+def march(memory, down_elements_count_up=False, background=BACKGROUND):
+    failure = first_failure(memory, down_elements_count_up, background)
+    return None if failure is None else failure[1:]
 
 
 # fault-free port
@@ -190,13 +206,13 @@ def test_march_passes_a_fault_free_memory():
 def test_march_finds_aggressor_below_either_way(down_elements_count_up):
     memory = Memory()
     memory.coupling(2, 13, 14, rising=True, value=0)
-    assert march(memory, down_elements_count_up) == (13, 0xBFFF)
+    assert march(memory, down_elements_count_up) == (13, 0x1555)
 
 
 def test_aggressor_above_needs_the_down_elements():
     memory = Memory()
     memory.coupling(11, 4, 2, rising=False, value=1)
-    assert march(memory) == (4, 0x0004)
+    assert march(memory) == (4, 0xAAAE)
     memory = Memory()
     memory.coupling(11, 4, 2, rising=False, value=1)
     assert march(memory, down_elements_count_up=True) is None
@@ -208,4 +224,47 @@ def test_held_read_escapes_a_solid_background():
     for address in range(16):
         write(memory, address, 0x0000)
     assert [read(memory, address) for address in range(16)] == [0x0000] * 16
-    assert march(memory) == (6, 0xFFFF)
+    assert march(memory) == (6, 0xAAAA)
+
+
+def test_bridge_reads_the_and_of_both_outputs():
+    memory = Memory()
+    memory.bridge(3, 4)
+    write(memory, 0, 0x0008)
+    write(memory, 1, 0x0018)
+    write(memory, 2, 0xFFE7)
+    assert read(memory, 0) == 0x0000
+    assert read(memory, 1) == 0x0018
+    assert read(memory, 2) == 0xFFE7
+    assert memory.q == 0xFFE7
+
+
+def test_bridge_escapes_the_solid_stripe_only():
+    memory = Memory()
+    memory.bridge(3, 4)
+    assert march(memory, background=0x0000) is None
+    memory = Memory()
+    memory.bridge(3, 4)
+    assert march(memory) == (0, 0x5545)
+
+
+def test_bad_bridge_raises():
+    memory = Memory()
+    for call in (lambda: memory.bridge(3, 3), lambda: memory.bridge(16, 2)):
+        with pytest.raises(ValueError):
+            call()
+
+
+# Stated in logical values of the March run, the first falls the aggressor above its victim to
+# 0, and the second falls the aggressor below its victim to 1; physical bits follow 5555 hex.
+
+def test_coupling_seen_first_by_down_r1_w0():
+    memory = Memory()
+    memory.coupling(12, 5, 6, rising=True, value=0)
+    assert first_failure(memory) == ("down r1,w0", 5, word_of(5, 1) & ~(1 << 6))
+
+
+def test_coupling_seen_first_by_the_last_r0():
+    memory = Memory()
+    memory.coupling(3, 10, 9, rising=True, value=1)
+    assert first_failure(memory) == ("r0", 10, word_of(10, 0) | (1 << 9))

@@ -1,4 +1,6 @@
 import random
+import re
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -8,13 +10,27 @@ from cocotb.types import LogicArray
 from outread.memory import WORDS, Memory
 
 PERIOD_NS = 5
-# Q moves at the access limit, late in the cycle, so an early compare would see the old word
-ACCESS_NS = 4.0
 RUN_OPERATIONS = 160
 RUN_TIMEOUT_CYCLES = 200
 
 OUTPUTS = ("ce", "we", "a", "d", "busy", "done", "fail", "fail_addr", "fail_bit")
 UNKNOWN_Q = LogicArray("X" * 16)
+BACKGROUND = 0x5555
+CONSTRAINTS = Path(__file__).resolve().parents[2] / "flow" / "constraint.sdc"
+
+
+def constraint(name):
+    """A figure that the flow's constraints set with 'set NAME VALUE'."""
+    found = re.findall(rf"^set {name} ([0-9]+(?:\.[0-9]+)?)$", CONSTRAINTS.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError(f"{CONSTRAINTS} sets {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+# Q is unknown from its hold time after the clock until the access budget, then the word read;
+# the flow times the controller against the same two figures
+Q_BUDGET_NS = constraint("q_budget_ns")
+Q_HOLD_NS = constraint("q_hold_ns")
 
 UP = list(range(WORDS))
 DOWN = UP[::-1]
@@ -29,7 +45,17 @@ ELEMENTS = (
 
 
 def background(address, value):
-    return 0xFFFF if (address & 1) ^ value else 0x0000
+    return BACKGROUND ^ (0xFFFF if (address & 1) ^ value else 0x0000)
+
+
+def element_of(index):
+    """The March element that issues operation index of a run."""
+    position = 0
+    for name, _, steps in ELEMENTS:
+        position += WORDS * len(steps)
+        if index < position:
+            return name
+    raise ValueError(f"operation {index} is past the end of a run")
 
 
 def value_of(dut, name):
@@ -50,6 +76,11 @@ class Bench:
         self.memory = memory
         self.operations = []
         self.sampled = None
+        self.cycle = 0
+        self.issued = {}
+        self.failed_at = None
+        # operation index to the bits answered unknown
+        self.unknown = {}
 
     def port(self):
         return tuple(value_of(self.dut, name) for name in ("ce", "we", "a", "d"))
@@ -58,12 +89,22 @@ class Bench:
         while True:
             await FallingEdge(self.dut.clk)
             self.sampled = self.port()
+            if self.failed_at is None and str(self.dut.fail.value) == "1":
+                self.failed_at = self.cycle
+
+    def failing_element(self):
+        """The element of the read that raised fail, two clocks before it rose."""
+        if self.failed_at is None:
+            return None
+        index = self.issued.get(self.failed_at - 2)
+        return None if index is None else element_of(index)
 
     async def serve(self):
         while True:
             await RisingEdge(self.dut.clk)
             if self.dut.rst_n.value != 1:
                 continue
+            self.cycle += 1
             ce, we, address, data = self.port()
             if self.sampled is not None and (ce, we, address, data) != self.sampled:
                 raise AssertionError(
@@ -71,14 +112,19 @@ class Bench:
                     f"{(ce, we, address, data)}")
             if not ce:
                 continue
+            self.issued[self.cycle] = len(self.operations)
             self.operations.append((we, address, data))
             word = self.memory.clock(ce, we, address, data)
             if word is not None:
-                cocotb.start_soon(self.answer(word))
+                unknown = self.unknown.get(len(self.operations) - 1, 0)
+                cocotb.start_soon(self.answer(word, unknown))
 
-    async def answer(self, word):
-        await Timer(ACCESS_NS, "ns")
-        self.dut.q.value = word
+    async def answer(self, word, unknown=0):
+        await Timer(Q_HOLD_NS, "ns")
+        self.dut.q.value = UNKNOWN_Q
+        await Timer(Q_BUDGET_NS - Q_HOLD_NS, "ns")
+        bits = "".join("X" if unknown >> bit & 1 else str(word >> bit & 1) for bit in range(15, -1, -1))
+        self.dut.q.value = LogicArray(bits)
 
 
 async def reset(dut, start=0):
@@ -116,18 +162,22 @@ async def finish(dut):
     raise AssertionError(f"done did not rise within {RUN_TIMEOUT_CYCLES} cycles")
 
 
-async def run(dut, memory):
+async def run(dut, memory, unknown=None):
     bench = await setup(dut, memory)
+    bench.unknown = dict(unknown or {})
     await pulse_start(dut)
     return await finish(dut), bench
 
 
-async def expect_failure(dut, memory, address, bit):
-    (fail, fail_addr, fail_bit), _ = await run(dut, memory)
+async def expect_failure(dut, memory, address, bit, element=None, unknown=None):
+    (fail, fail_addr, fail_bit), bench = await run(dut, memory, unknown)
     assert fail == 1, "the fault passed the self-test"
     assert (fail_addr, fail_bit) == (address, bit), (
         f"first failure reported at address {fail_addr} bit {fail_bit}, "
         f"expected address {address} bit {bit}")
+    if element is not None:
+        assert bench.failing_element() == element, (
+            f"first failure raised by element {bench.failing_element()}, expected {element}")
 
 
 def element_errors(operations):
@@ -349,3 +399,42 @@ async def held_rbl_whole_row(dut):
     memory = Memory()
     memory.held_read(10)
     await expect_failure(dut, memory, 10, 0)
+
+
+# Stated in logical values of the March run, the aggressor above falls its victim to 0, seen
+# first by down r1,w0, and the aggressor below falls its victim to 1, seen first by the last r0.
+# Physical bits follow the background, so both are rising transitions here.
+
+@cocotb.test()
+async def coupling_seen_by_down_r1_w0(dut):
+    memory = Memory()
+    memory.coupling(12, 5, 6, rising=True, value=0)
+    await expect_failure(dut, memory, 5, 6, element="down r1,w0")
+
+
+@cocotb.test()
+async def coupling_seen_by_last_r0(dut):
+    memory = Memory()
+    memory.coupling(3, 10, 9, rising=True, value=1)
+    await expect_failure(dut, memory, 10, 9, element="r0")
+
+
+@cocotb.test()
+async def bridge_between_outputs(dut):
+    # a wired AND between Q3 and Q4 passes a background whose neighbouring bits agree
+    memory = Memory()
+    memory.bridge(3, 4)
+    await expect_failure(dut, memory, 0, 4, element="up r0,w1")
+
+
+# unknown Q
+
+@cocotb.test()
+async def unknown_q_fails(dut):
+    # the read of address 5 in up r0,w1 is operation 16 + 2 * 5
+    await expect_failure(dut, Memory(), 5, 0, element="up r0,w1", unknown={26: 0xFFFF})
+
+
+@cocotb.test()
+async def unknown_bit_fails(dut):
+    await expect_failure(dut, Memory(), 5, 7, element="up r0,w1", unknown={26: 1 << 7})

@@ -1,5 +1,3 @@
-"""Runs the March controller's cocotb bench in Icarus and prints failures = N on stdout."""
-
 import argparse
 import os
 import signal
@@ -40,6 +38,11 @@ TESTS = (
     "decoder_no_word",
     "held_rbl_one_column",
     "held_rbl_whole_row",
+    "coupling_seen_by_down_r1_w0",
+    "coupling_seen_by_last_r0",
+    "bridge_between_outputs",
+    "unknown_q_fails",
+    "unknown_bit_fails",
 )
 
 
@@ -95,6 +98,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--simulate", action="store_true", help=argparse.SUPPRESS)
     parser.add_argument("--list", action="store_true", help="print every test's result")
+    parser.add_argument("--check", action="store_true", help="exit 1 when any test failed")
     options = parser.parse_args()
     if options.simulate:
         simulate()
@@ -134,7 +138,7 @@ def main():
     if broke:
         print(f"bist: {problem}; the log is {LOG}", file=sys.stderr)
     print(f"failures = {len(failed)}")
-    return 1 if broke else 0
+    return 1 if broke or (options.check and failed) else 0
 
 
 if __name__ == "__main__":
