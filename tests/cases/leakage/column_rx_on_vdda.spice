@@ -1,0 +1,5 @@
+* a column whose receiver sits on the array supply
+.subckt outread_column D ENR WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 RXO VDD VDDA VSS
+xcell0 WBL WBLB RBL WWL0 RWL0 RWLB0 VDDA VSS outread_cell
+xrx RBL ENR RXO VDDA VSS outread_rx
+.ends outread_column
