@@ -1,109 +1,209 @@
 The access model
 ================
 
-``outread/model.py`` computes the read access of the far row, clock edge to Q, from simulations
-of the blocks of the read path at the corner, and compares it with the transistors. The command
-bench ``model`` runs it at every corner of ``signoff/outread.toml``. It prints the model's access,
-the access of the slice with the extracted column simulated at the same corner, and their
-difference as ``access_error_pct`` (row ``model_access_agreement``, at most 15 %). The margin
-distributions and Vmin that the same bench prints are described in ``doc/margin_model.rst``.
+``outread/model.py`` computes the read access of the far row, clock edge to Q, from short
+simulations of the blocks of the read path at the corner. The command bench ``model`` runs it at
+every corner of ``signoff/outread.toml`` together with the access bench on the slice with the
+extracted column, and prints their difference as ``access_error_pct`` (row
+``model_access_agreement``). The same blocks, simulated at every supply of the margin model's
+sweep, give the read window and the held RBL that enter Vmin (``doc/margin_model.rst``).
 
-Equations
----------
+Access
+------
 
 A read that moves RBL takes
 
 .. math::
 
-   t_{access} = t_{CLK \to ENR} + t_{ENR \to V_{th}} + t_{rx}(I_{th}) + t_{olat}(I_{th})
+   t_{access} = t_{CLK \to ENR} + t_{swing} + s \left( t_{rx}(r) + t_{olat}(r) \right)
 
-The second term is the time from ENR rising until RBL reaches the receiver's threshold
-:math:`V_{th}`. It is found by integrating
+:math:`t_{swing}` is the time from ENR rising until RBL reaches the receiver's threshold
+:math:`V_{th}`, found by integrating
 
 .. math::
 
    \frac{dV_{RBL}}{dt} = \frac{I_{cell}(V_{RBL}, w(t)) + I_{hold}(V_{RBL})}{C_{RBL}(V_{RBL}) + (k - 1)\,C_{wire}}
 
-from the rail that RBL held, where :math:`w(t)` is the drive of the selected cell's pass gate
-(the lower of RWL and VDD less RWLB at the far column) after ENR rises, and :math:`k` the RBL load
-against the drawn one. The integration stops when RBL settles short of :math:`V_{th}`, and the
-access is then infinite. The receiver and output latch delays are looked up at the net current
-:math:`I_{th}` into RBL at the threshold, linearly in its logarithm. The worse of rising and
-falling data is the access, and the error is the worse of the two edges against the transistors.
+from the rail that RBL held. :math:`w(t)` is the drive of the selected cell's pass gate after ENR
+rises, the lower of RWL and VDD less RWLB at the far column, so the later of the two wordlines
+sets it. :math:`k` is the RBL load against the drawn one. A swing that settles short of
+:math:`V_{th}` is infinite, and so is the access.
+
+The receiver and the output latch are characterised against RBL's slope through the threshold.
+At load :math:`k` the slope is
+
+.. math::
+
+   \dot V_{th} = \frac{\left| I_{cell}(V_{th}, V_{DD}) + I_{hold}(V_{th}) \right|}{C_{RBL}(V_{th}) + (k - 1)\,C_{wire}}
+
+and :math:`t_{rx}` and :math:`t_{olat}` are interpolated at
+:math:`r = \dot V_{th} \, V_{DD,rx} / V_{DD}`, linearly in its logarithm and extrapolated from
+the outer pair. :math:`V_{DD,rx}` is the supply at which the receiver was characterised, so the
+slope is compared as a fraction of the supply. The worse of rising and falling data is the
+access, and the error is the worse of the two edges against the transistors.
+
+At the corner's supply :math:`s = 1`. At another supply of the sweep the receiver and latch
+tables of the corner are used, scaled by :math:`s`, the periphery's clock to ENR at that supply
+over the one at the corner. The drawn RBL's capacitance is taken at the same fraction of the
+supply, and the drawn receiver's threshold is the schematic receiver's at that supply, moved by
+the ratio of the two at the corner.
+
+Read window and held RBL
+------------------------
+
+The output latch is transparent while ENR is high and closes when ENR falls, so a read must
+settle inside ENR's high time :math:`T_{ENR}`. At 200 MHz the clock is high for 2.5 ns, and ENR
+follows both clock edges. For each edge the read margin is
+
+.. math::
+
+   m_{read} = \ln \frac{T_{ENR} - s \left( t_{rx} + t_{olat} \right)}{t_{swing}}
+
+A read whose ENR never rises, whose ENR does not fall before the next clock edge, whose swing is
+infinite, or whose receiver and latch alone take the whole window has a margin of minus infinity.
+
+Between reads the receiver's holder keeps RBL at the last value read, against the leakage of the
+column's cells that store the other value. For RBL held at each rail the margin is
+
+.. math::
+
+   m_{held} = \ln \max_{V} \frac{\left| I_{hold,on}(V) \right|}{16 \, \left| I_{leak}(V) \right|}
+
+over the RBL levels between the held rail and :math:`V_{th}`, where :math:`I_{hold,on}` is the
+current of the engaged holder and :math:`I_{leak}` that of one unselected cell storing the other
+value, both towards their own rail. The holder keeps the level wherever the ratio exceeds 1. All
+16 cells are counted, which includes the one last read.
 
 Blocks
 ------
 
-Every parameter comes from a short simulation at the corner, through the corner's header and
-the netlist that signoff writes for the bench. The decks are in ``benches/model/``.
+Every parameter comes from a short simulation through the corner's header and the netlist that
+signoff writes for the bench. The decks are in ``benches/model/``.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 56 30
 
-   * - deck
-     - circuit
-     - parameter
+   * - Deck
+     - Circuit
+     - Parameters
    * - ``periphery.sp``
-     - control block and row decoder, with the far row's 16 columns of gate load and its wire
-       (16 times the extracted column's RWL15 and RWLB15 capacitance), and the 16 ENR loads
-     - :math:`t_{CLK \to ENR}` and :math:`w(t)`
+     - control block and row decoder, the far row's 16 columns of gate load and its wire (16 times
+       the extracted column's RWL15 and RWLB15 capacitance), and the 16 ENR loads; one 200 MHz
+       clock cycle at each supply of the sweep, from the top down
+     - :math:`t_{CLK \to ENR}`, :math:`T_{ENR}` and :math:`w(t)`
    * - ``readpath.sp``
-     - a selected cell storing each value, and the receiver with its holder released as through
-       a read, in DC against RBL and the wordline level
-     - :math:`I_{cell}(V, w)` and :math:`I_{hold}(V)`
+     - a selected cell storing each value, one receiver with its holder released and one with it
+       engaged, in DC against RBL and the wordline, at each supply of the sweep
+     - :math:`I_{cell}(V, w)`, :math:`I_{leak}(V) = I_{cell}(V, 0)`, :math:`I_{hold}(V)`,
+       :math:`I_{hold,on}(V)` and the schematic receiver's threshold
    * - ``rblcap.sp``
      - the extracted column with RBL brought out as a port, every row unselected, RBL ramped
      - :math:`C_{RBL}(V)` and :math:`V_{th}` of the drawn receiver
    * - ``receiver.sp``
      - the extracted column's receiver and the output latch, Q loaded by a kit flip-flop and
        10 fF, RBL driven by a constant current of 5 to 160 uA each way
-     - :math:`t_{rx}(I)` and :math:`t_{olat}(I)`
+     - :math:`t_{rx}(\dot V)` and :math:`t_{olat}(\dot V)`, with the slope measured over a tenth
+       of the supply around :math:`V_{th}`
 
 :math:`C_{wire}` is the sum of the capacitors on ``rbl`` in the extracted netlist, coupling
-counted to ground. The cell current uses the schematic cell. Leakage of the 15 unselected
-cells is left out, because it is some nA against tens of uA.
+counted to ground. The cell currents use the schematic cell. The leakage of the 15 unselected
+cells is left out of the swing, because it is some nA against tens of uA. The cell current
+tables have 120 by 12 steps at the corner's supply and 30 by 6 at the other supplies.
 
-The holder is released while ENR is high, so :math:`I_{hold}` during a read is only the
-leakage of its transmission gate, and a holder drawn too strong does not change the model's
-access. It lowers the fight ratio, which the margin model computes with the holder engaged.
+The periphery deck stops after the first supply, from the top down, at which ENR never rises,
+because a lower supply only slows the gates. Every supply below it counts as a read that never
+completes, and ``periphery_supplies`` gives the number simulated. The deck parses the circuit
+once and changes only the supply between cycles.
+
+The holder is released while ENR is high, so :math:`I_{hold}` during a read is only the leakage
+of its transmission gate, and a holder drawn too strong does not change the access. It lowers
+the fight ratio, which the margin model takes with the holder engaged.
+
+Figures
+-------
+
+The bench prints these at the corner's supply, and the margin model's figures after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Figure
+     - Meaning
+   * - ``model_access_ns``
+     - the model's access, worse edge (``_rise_ns``, ``_fall_ns`` for each)
+   * - ``transistor_access_ns``
+     - the access bench on the slice with the extracted column, at the same corner
+   * - ``access_error_pct``
+     - the worse edge's difference between the two, against the transistors
+   * - ``clock_to_enr_ns``, ``enr_window_ns``
+     - :math:`t_{CLK \to ENR}` and :math:`T_{ENR}`
+   * - ``enr_to_wordline_ns``, ``enr_to_rbl_rise_ns``, ``enr_to_rbl_fall_ns``
+     - ENR to half drive of the far pass gate, and :math:`t_{swing}` each way
+   * - ``read_window_margin_log``, ``held_rbl_margin_log``
+     - the smaller side of :math:`m_{read}` and :math:`m_{held}`, nominal
+   * - ``receiver_threshold_v``, ``rbl_wire_ff``, ``rbl_total_ff``
+     - :math:`V_{th}`, :math:`C_{wire}` and :math:`C_{RBL}(V_{th})`
+   * - ``periphery_supplies``
+     - supplies of the sweep at which the periphery was simulated
+
+Running
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 52
+
+   * - Command
+     - Result
+   * - ``signoff sim signoff/outread.toml model --corner tt -j 2``
+     - the bench at one corner, in ``build/signoff/outread.sim.model/spec/model/tt/``
+   * - ``make model``
+     - the model at tt over VDD 0.9 to 1.32 V and RBL loads 1 to 4
+       (``build/model/access_sweep.csv``), and the slice at four check points
+       (``build/model/access_checks.csv``)
+
+For a load above 1 the slice gets an extra kit capacitor of :math:`(k - 1)\,C_{wire}` inside a
+copy of the extracted column. ``make model`` characterises every block at each of its supplies,
+so its delays are never scaled.
 
 Agreement with the transistors
 ------------------------------
 
-``make model`` sweeps the model at tt over VDD from 0.9 to 1.32 V and RBL loads from 1 to 4
-times the drawn one (``build/model/access_sweep.csv``), and simulates the slice at the fitted
-point and at two points off it. The last run (``signoff sim benches/model.toml model_sweep
---corner tt``, model against the slice with the extracted column) gave:
+The check points of ``make model`` (``signoff sim benches/model.toml model_sweep --corner tt
+-j 2``, model against the slice with the extracted column):
 
 .. list-table::
    :header-rows: 1
 
-   * - point
+   * - Point
      - VDD (V)
      - RBL load
-     - model (ns)
-     - transistors (ns)
-     - error (%)
+     - Model (ns)
+     - Transistors (ns)
+     - Error (%)
    * - fitted
      - 1.2
      - 1
-     - 1.1605
-     - 1.1842
-     - 2.59
-   * - twice the RBL load
+     - MODEL_FITTED
+     - TRANSISTOR_FITTED
+     - ERROR_FITTED
+   * - double load
      - 1.2
      - 2
-     - 1.3130
-     - 1.3786
-     - 5.35
+     - MODEL_DOUBLE
+     - TRANSISTOR_DOUBLE
+     - ERROR_DOUBLE
+   * - quadruple load
+     - 1.2
+     - 4
+     - MODEL_QUADRUPLE
+     - TRANSISTOR_QUADRUPLE
+     - ERROR_QUADRUPLE
    * - low supply
      - 1.0
      - 1
-     - 1.8770
-     - 1.9045
-     - 3.53
-
-For twice the load an extra kit capacitor equal to the drawn RBL wire (15.2 fF) is added inside
-a copy of the extracted column. The model reads fast at every point, most at twice the load,
-because it takes the receiver's delay from a constant current, while the cell's current falls as
-RBL passes the threshold.
+     - MODEL_LOW
+     - TRANSISTOR_LOW
+     - ERROR_LOW

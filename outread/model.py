@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from numba import njit
 
-from outread import patterns, waves
+from outread import margins, patterns, statistics, waves
+from outread.simdata import DataError, read_table, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -27,12 +28,24 @@ SWING_STEP = 0.5e-12
 
 SWEEP_VDD = (0.9, 1.0, 1.08, 1.2, 1.32)
 SWEEP_LOAD = (1.0, 1.5, 2.0, 3.0, 4.0)
-CHECK_POINTS = (("fitted", 1.2, 1.0), ("double_load", 1.2, 2.0), ("low_supply", 1.0, 1.0))
+CHECK_POINTS = (("fitted", 1.2, 1.0), ("double_load", 1.2, 2.0), ("quadruple_load", 1.2, 4.0),
+                ("low_supply", 1.0, 1.0))
 
 EDGES = ("rise", "fall")
+SIDES = ("low", "high")
+
+# t_clock of the periphery deck
+CLOCK_EDGE = 1 * NS
+
+# grids of the cell current tables, at the corner's supply and at the others of the sweep
+FINE_GRID = (120, 12)
+SWEEP_GRID = (30, 6)
+
+# cells on RBL that can leak against the held level
+LEAKING_CELLS = ROWS
 
 
-class ModelError(Exception):
+class ModelError(DataError):
     pass
 
 
@@ -76,7 +89,7 @@ class Setup:
     corner: str = "tt"
     runs: list = field(default_factory=list)
 
-    def run(self, deck, name, vdd=None, params=None, netlist=None):
+    def run(self, deck, name, vdd=None, params=None, netlist=None, words=None):
         vdd = self.vdd if vdd is None else vdd
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -85,6 +98,8 @@ class Setup:
 
         lines = Path(deck).read_text().splitlines(keepends=True)
         body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+        for word, value in (words or {}).items():
+            body = body.replace(f"${word}", value)
         body = set_params(body, params or {})
         netlist = Path(netlist or self.netlist).resolve()
         (folder / "run.sp").write_text(lines[0] + ".include header.spice\n" + f".include {netlist}\n" + body)
@@ -100,27 +115,6 @@ class Setup:
         return folder
 
 
-def read_table(path, needed):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing: the deck wrote no table")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise ModelError(f"{path} holds fewer than two rows")
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in needed if name.lower() not in names]
-    if missing:
-        raise ModelError(f"{path} has no column {', '.join(missing)}")
-    try:
-        rows = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise ModelError(f"{path}: a row is not all numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise ModelError(f"{path}: a row has the wrong number of values, or one is not finite")
-    return {name: rows[:, index] for index, name in enumerate(names)}
-
-
 def crossing(time, values, level, rising, start=0.0):
     """First time after start at which values pass level in one direction."""
     above = values >= level if rising else values <= level
@@ -134,16 +128,6 @@ def crossing(time, values, level, rising, start=0.0):
 
 
 # the extracted column
-
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "meg": 1e6, "k": 1e3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumk])?[a-z]*", text.lower())
-    if not match:
-        raise ModelError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
-
 
 def subcircuit(netlist_text, name):
     match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -184,9 +168,37 @@ def column_wires(netlist):
 # blocks
 
 @dataclass
+class Periphery:
+    """Clock to ENR, ENR's high time, and the far row's pass-gate drive from ENR rising.
+
+    clock_to_enr is infinite where ENR never rises in the cycle, and window is zero where ENR
+    never rises or never falls before the next clock edge.
+    """
+    vdd: float
+    clock_to_enr: float
+    window: float
+    wordline_time: np.ndarray
+    wordline_drive: np.ndarray
+    simulated: bool = True
+
+
+@dataclass
+class ReadPath:
+    """Currents into RBL against RBL and the wordline at one supply, and the schematic receiver's threshold."""
+    vdd: float
+    voltage: np.ndarray
+    wordline: np.ndarray
+    cell: dict
+    holder: np.ndarray
+    holder_engaged: np.ndarray
+    threshold: float
+
+
+@dataclass
 class Blocks:
     vdd: float
     clock_to_enr: float
+    window: float
     wordline_time: np.ndarray
     wordline_drive: np.ndarray
     voltage: np.ndarray
@@ -196,45 +208,110 @@ class Blocks:
     capacitance: np.ndarray
     wire_capacitance: float
     threshold: float
-    drive: np.ndarray
+    slope: dict
     receiver_delay: dict
     latch_delay: dict
+    receiver_vdd: float
+    delay_scale: float = 1.0
 
 
-def periphery(setup, column, vdd):
-    """Clock to ENR, and the far row's pass-gate drive against time from ENR."""
-    folder = setup.run(DECKS / "periphery.sp", f"periphery_{vdd:.3f}", vdd,
-                       {"c_rwl": f"{ROWS * column.rwl:.6e}", "c_rwlb": f"{ROWS * column.rwlb:.6e}"})
-    table = read_table(folder / "periphery.waves", ["time", "v(clk)", "v(enr)", "v(rwl15)", "v(rwlb15)"])
+def supply_key(vdd):
+    return f"{vdd:.3f}"
+
+
+def never_read(vdd, simulated=True):
+    return Periphery(vdd, math.inf, 0.0, np.array([0.0, 1 * NS]), np.zeros(2), simulated)
+
+
+def periphery_timing(table, vdd):
+    """The Periphery of one supply from the deck's table."""
     time, half = table["time"], vdd / 2
-    clock = crossing(time, table["v(clk)"], half, True, 1 * NS)
-    enr = crossing(time, table["v(enr)"], half, True, clock)
-    after = time >= enr
+    clock = crossing(time, table["v(clk)"], half, True, CLOCK_EDGE)
+    try:
+        enr = crossing(time, table["v(enr)"], half, True, clock)
+    except ModelError:
+        return never_read(vdd)
+    try:
+        enr_fall = crossing(time, table["v(enr)"], half, False, enr)
+    except ModelError:
+        enr_fall = enr
+    # the deck ends a cycle once ENR has fallen, which can come before the clock's own fall
+    try:
+        clock_fall = crossing(time, table["v(clk)"], half, False, clock)
+    except ModelError:
+        clock_fall = time[-1]
+
     # the pass gate is driven by the later of its two wordlines
     drive = np.clip(np.minimum(table["v(rwl15)"], vdd - table["v(rwlb15)"]), 0.0, vdd)
-    if drive[-1] < 0.95 * vdd:
-        raise ModelError(f"{folder}: the far row's wordlines do not reach their rails")
-    return enr - clock, time[after] - enr, drive[after]
+    # the drive is kept until the clock falls, so that a slow read's swing is not cut short
+    # by the wordline's fall; the window decides whether such a read is in time
+    kept = (time >= enr) & (time <= clock_fall)
+    if np.count_nonzero(kept) < 2:
+        return Periphery(vdd, enr - clock, 0.0, np.array([0.0, 1 * NS]), np.zeros(2))
+    return Periphery(vdd, enr - clock, enr_fall - enr, time[kept] - enr, drive[kept])
 
 
-def read_currents(setup, vdd):
-    """Cell currents into RBL against RBL and the wordline, and the released holder's."""
-    folder = setup.run(DECKS / "readpath.sp", f"readpath_{vdd:.3f}", vdd)
-    table = read_table(folder / "readpath.waves", ["i(vrbl)", "i(vsense_zero)", "i(vsense_rx)", "v(rwl)"])
+def periphery(setup, column, supplies):
+    """The Periphery at each supply, keyed by supply_key."""
+    supplies = sorted(supplies, reverse=True)
+    words = {"SUPPLIES": " ".join(supply_key(vdd) for vdd in supplies)}
+    params = {"c_rwl": f"{ROWS * column.rwl:.6e}", "c_rwlb": f"{ROWS * column.rwlb:.6e}"}
+    folder = setup.run(DECKS / "periphery.sp", "periphery", supplies[0], params, words=words)
+    result = {}
+    stopped = False
+    for vdd in supplies:
+        path = folder / f"periphery_{supply_key(vdd)}.waves"
+        if stopped or not path.is_file():
+            # the deck stops below the first supply at which ENR never rises; a deck that
+            # stopped early for any other reason leaves a supply above that one missing
+            if not stopped:
+                raise ModelError(f"{path} is missing, though ENR rose at every supply above it")
+            result[supply_key(vdd)] = never_read(vdd, simulated=False)
+            continue
+        table = read_table(path, ["time", "v(clk)", "v(enr)", "v(rwl15)", "v(rwlb15)"])
+        result[supply_key(vdd)] = periphery_timing(table, vdd)
+        stopped = table["v(enr)"].max() < vdd / 2
+    return result
+
+
+def read_path_table(table, vdd):
+    """The ReadPath of one supply from the deck's table."""
     sweep = table[next(iter(table))]
     points = int(np.argmax(np.diff(sweep) < 0)) + 1
     if points < 10 or sweep.size % points:
-        raise ModelError(f"{folder / 'readpath.waves'}: the nested sweep does not repeat evenly")
+        raise ModelError("the nested sweep of the cell currents does not repeat evenly")
     shape = (sweep.size // points, points)
     voltage, wordline = sweep[:points], table["v(rwl)"].reshape(shape)[:, 0]
     if abs(voltage[0]) > 1e-6 or abs(voltage[-1] - vdd) > 1e-3 or abs(wordline[-1] - vdd) > 1e-3:
-        raise ModelError(f"{folder / 'readpath.waves'}: the sweeps do not run from 0 to {vdd} V")
+        raise ModelError(f"the sweeps of the cell currents do not run from 0 to {vdd} V")
+
     # ngspice counts a source's current from its positive node through the source
     cell = {"rise": table["i(vrbl)"].reshape(shape), "fall": -table["i(vsense_zero)"].reshape(shape)}
     holder = -table["i(vsense_rx)"].reshape(shape)[-1]
+    engaged = -table["i(vsense_hold)"].reshape(shape)[0]
     if cell["rise"][-1, 0] <= 0 or cell["fall"][-1, -1] >= 0:
-        raise ModelError(f"{folder}: the selected cells do not drive RBL towards their data")
-    return voltage, wordline, cell, holder
+        raise ModelError(f"at {vdd} V the selected cells do not drive RBL towards their data")
+    if engaged[1] >= 0 or engaged[-2] <= 0:
+        raise ModelError(f"at {vdd} V the engaged holder does not pull RBL back to either rail")
+    threshold = crossing(voltage, table["v(rxo)"].reshape(shape)[0], vdd / 2, False)
+    return ReadPath(vdd, voltage, wordline, cell, holder, engaged, threshold)
+
+
+def read_currents(setup, supplies, grid, name):
+    """The ReadPath at each supply, keyed by supply_key, on a grid of RBL and wordline steps."""
+    words = {"SUPPLIES": " ".join(supply_key(vdd) for vdd in supplies)}
+    params = {"rbl_points": str(grid[0]), "wordline_points": str(grid[1])}
+    folder = setup.run(DECKS / "readpath.sp", name, max(supplies), params, words=words)
+    result = {}
+    for vdd in supplies:
+        path = folder / f"readpath_{supply_key(vdd)}.waves"
+        table = read_table(path, ["i(vrbl)", "i(vsense_zero)", "i(vsense_rx)", "i(vsense_hold)", "v(rwl)",
+                                  "v(rxo)"])
+        try:
+            result[supply_key(vdd)] = read_path_table(table, vdd)
+        except ModelError as error:
+            raise ModelError(f"{path}: {error}") from None
+    return result
 
 
 def column_with_rbl(netlist):
@@ -265,44 +342,85 @@ def rbl_capacitance(setup, vdd, voltage):
     time, rbl, current = table["time"], table["v(rbl)"], table["i(vrbl)"]
     sweeping = (rbl > 0.02 * vdd) & (rbl < 0.98 * vdd)
     slope = np.gradient(rbl, time)[sweeping]
+    # the source takes the current that charges RBL, so i(vrbl) is negative on the way up
     capacitance = -current[sweeping] / slope
     if capacitance.size < 10 or np.any(capacitance <= 0):
         raise ModelError(f"{folder}: RBL's charge does not grow with its voltage")
     return np.interp(voltage, rbl[sweeping], capacitance), threshold
 
 
-def receiver(setup, vdd, threshold):
-    """Receiver and output latch delays against a constant current into the drawn RBL."""
-    folder = drawn_folder(setup, f"receiver_{vdd:.3f}")
-    setup.run(DECKS / "receiver.sp", folder.name, vdd)
-    delays = {edge: {} for edge in EDGES}
-    latches = {edge: {} for edge in EDGES}
-    for path in sorted(folder.glob("receiver_*_*.waves")):
-        edge, drive = path.stem.split("_")[1:]
+def edge_rate(time, rbl, threshold, vdd, rising):
+    """RBL's slope through the threshold, over a tenth of the supply around it."""
+    below = crossing(time, rbl, threshold - 0.05 * vdd, rising, 0.4 * NS)
+    above = crossing(time, rbl, threshold + 0.05 * vdd, rising, 0.4 * NS)
+    return 0.1 * vdd / abs(above - below)
+
+
+def receiver_delays(tables, vdd, threshold):
+    """Receiver and latch delays against RBL's slope at the threshold, each edge, from
+    {(edge, drive): table}; each edge's slopes rise."""
+    points = {edge: [] for edge in EDGES}
+    for (edge, drive), table in tables.items():
         if edge not in EDGES:
-            raise ModelError(f"{path}: not a file of a rising or falling RBL")
+            raise ModelError(f"{edge} is not a rising or falling RBL")
         rising = edge == "rise"
-        table = read_table(path, ["time", "v(rbl)", "v(rxo)", "v(q)"])
         time = table["time"]
         at_threshold = crossing(time, table["v(rbl)"], threshold, rising, 0.4 * NS)
         output = crossing(time, table["v(rxo)"], vdd / 2, not rising, 0.4 * NS)
         q = crossing(time, table["v(q)"], vdd / 2, rising, 0.4 * NS)
-        delays[edge][float(drive) * 1e-6] = output - at_threshold
-        latches[edge][float(drive) * 1e-6] = q - output
-    drives = sorted(delays["rise"])
-    if len(drives) < 4 or sorted(delays["fall"]) != drives:
-        raise ModelError(f"{folder}: the receiver was not characterised at four or more currents each way")
-    return np.array(drives), {edge: np.array([delays[edge][drive] for drive in drives]) for edge in EDGES}, \
-        {edge: np.array([latches[edge][drive] for drive in drives]) for edge in EDGES}
+        points[edge].append((edge_rate(time, table["v(rbl)"], threshold, vdd, rising),
+                             output - at_threshold, q - output))
+    if any(len(points[edge]) < 4 for edge in EDGES):
+        raise ModelError("the receiver was not characterised at four or more currents each way")
+    slopes, delays, latches = {}, {}, {}
+    for edge in EDGES:
+        rows = np.array(sorted(points[edge]))
+        if np.any(np.diff(rows[:, 0]) <= 0):
+            raise ModelError(f"two currents gave the same {edge} slope of RBL")
+        slopes[edge], delays[edge], latches[edge] = rows[:, 0], rows[:, 1], rows[:, 2]
+    return slopes, delays, latches
 
 
-def characterise(setup, column, vdd):
-    clock_to_enr, wordline_time, wordline_drive = periphery(setup, column, vdd)
-    voltage, wordline, cell, holder = read_currents(setup, vdd)
-    capacitance, threshold = rbl_capacitance(setup, vdd, voltage)
-    drive, receiver_delay, latch_delay = receiver(setup, vdd, threshold)
-    return Blocks(vdd, clock_to_enr, wordline_time, wordline_drive, voltage, wordline, cell, holder,
-                  capacitance, column.rbl, threshold, drive, receiver_delay, latch_delay)
+def receiver(setup, vdd, threshold):
+    """Receiver and output latch delays against RBL's slope, from constant currents into the drawn RBL."""
+    folder = drawn_folder(setup, f"receiver_{vdd:.3f}")
+    setup.run(DECKS / "receiver.sp", folder.name, vdd)
+    tables = {}
+    for path in sorted(folder.glob("receiver_*_*.waves")):
+        edge, drive = path.stem.split("_")[1:]
+        tables[edge, drive] = read_table(path, ["time", "v(rbl)", "v(rxo)", "v(q)"])
+    try:
+        return receiver_delays(tables, vdd, threshold)
+    except ModelError as error:
+        raise ModelError(f"{folder}: {error}") from None
+
+
+def characterise(setup, column, timing, path):
+    """Blocks at one supply from its periphery and read path, with the drawn RBL and receiver there."""
+    vdd = path.vdd
+    if math.isfinite(timing.clock_to_enr) and timing.wordline_drive[-1] < 0.95 * vdd:
+        raise ModelError(f"at {vdd} V the far row's wordlines do not reach their rails")
+    capacitance, threshold = rbl_capacitance(setup, vdd, path.voltage)
+    slope, receiver_delay, latch_delay = receiver(setup, vdd, threshold)
+    return Blocks(vdd, timing.clock_to_enr, timing.window, timing.wordline_time, timing.wordline_drive,
+                  path.voltage, path.wordline, path.cell, path.holder, capacitance, column.rbl, threshold,
+                  slope, receiver_delay, latch_delay, vdd)
+
+
+def supply_blocks(corner, corner_path, timing, path):
+    """Blocks at another supply of the sweep, from its own periphery and read path.
+
+    The drawn RBL's capacitance is taken at the same fraction of the supply, and the drawn
+    receiver's threshold is moved by its offset from the schematic one at the corner's supply.
+    The receiver and latch delays are the corner's, looked up at the same slope as a fraction
+    of the supply and scaled by the periphery's clock to ENR against the corner's.
+    """
+    capacitance = np.interp(path.voltage * corner.vdd / path.vdd, corner.voltage, corner.capacitance)
+    threshold = path.threshold * corner.threshold / corner_path.threshold
+    scale = timing.clock_to_enr / corner.clock_to_enr
+    return Blocks(path.vdd, timing.clock_to_enr, timing.window, timing.wordline_time, timing.wordline_drive,
+                  path.voltage, path.wordline, path.cell, path.holder, capacitance, corner.wire_capacitance,
+                  threshold, corner.slope, corner.receiver_delay, corner.latch_delay, corner.vdd, scale)
 
 
 # the model
@@ -361,19 +479,67 @@ def access(blocks, load=1.0):
         rising = edge == "rise"
         current = blocks.cell_current[edge]
         start = 0.0 if rising else blocks.vdd
-        swing = swing_time(blocks.voltage, blocks.wordline, current, blocks.holder_current, capacitance,
-                           blocks.wordline_time, blocks.wordline_drive, start, blocks.threshold, SWING_STEP)
+        swing = math.inf
+        if math.isfinite(blocks.clock_to_enr):
+            swing = swing_time(blocks.voltage, blocks.wordline, current, blocks.holder_current, capacitance,
+                               blocks.wordline_time, blocks.wordline_drive, start, blocks.threshold, SWING_STEP)
         parts = {"clock": blocks.clock_to_enr, "swing": swing}
         if math.isfinite(swing):
             net = abs(table_current(current, blocks.voltage, blocks.wordline, blocks.threshold, blocks.vdd)
                       + float(np.interp(blocks.threshold, blocks.voltage, blocks.holder_current)))
-            parts["drive_ua"] = net * 1e6
-            parts["receiver"] = interpolate_log(net, blocks.drive, blocks.receiver_delay[edge])
-            parts["latch"] = interpolate_log(net, blocks.drive, blocks.latch_delay[edge])
+            slope = net / float(np.interp(blocks.threshold, blocks.voltage, capacitance))
+            # the receiver's tables were made at receiver_vdd, so the slope is compared as a
+            # fraction of the supply
+            rate = slope * blocks.receiver_vdd / blocks.vdd
+            parts["slope_v_per_ns"] = slope * NS
+            parts["receiver"] = blocks.delay_scale * interpolate_log(rate, blocks.slope[edge],
+                                                                     blocks.receiver_delay[edge])
+            parts["latch"] = blocks.delay_scale * interpolate_log(rate, blocks.slope[edge],
+                                                                  blocks.latch_delay[edge])
         else:
             parts["receiver"] = parts["latch"] = math.inf
         parts["total"] = parts["clock"] + parts["swing"] + parts["receiver"] + parts["latch"]
         result[edge] = parts
+    return result
+
+
+def worst(parts):
+    """The slower edge's access."""
+    return max(parts[edge]["total"] for edge in EDGES)
+
+
+def read_margins(blocks, parts=None):
+    """ln(time left in the ENR window for RBL's swing / the swing's time), each edge.
+
+    The receiver and latch must follow before ENR falls, because the output latch closes then.
+    A read that never starts or never reaches the threshold has a margin of minus infinity.
+    """
+    parts = parts or access(blocks)
+    result = {}
+    for edge in EDGES:
+        left = blocks.window - parts[edge]["receiver"] - parts[edge]["latch"]
+        swing = parts[edge]["swing"]
+        finite = math.isfinite(blocks.clock_to_enr) and math.isfinite(swing) and math.isfinite(left)
+        result[edge] = math.log(left / swing) if finite and left > 0 and swing > 0 else -math.inf
+    return result
+
+
+def held_margins(path, cells=LEAKING_CELLS):
+    """ln(engaged holder current / leakage of the opposite cells) for RBL held low and high.
+
+    The ratio is taken at its best level between the held rail and the threshold, since the
+    holder holds RBL wherever it outpulls the leakage.
+    """
+    voltage, threshold = path.voltage, path.threshold
+    result = {}
+    for side, leaking, sign, span in (("low", path.cell["rise"][0], -1.0, voltage < threshold),
+                                      ("high", path.cell["fall"][0], 1.0, voltage > threshold)):
+        holding = sign * path.holder_engaged[span]
+        against = -sign * cells * leaking[span]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(against > 0, holding / np.where(against > 0, against, 1.0), np.inf)
+        best = float(np.max(ratio)) if ratio.size else 0.0
+        result[side] = math.log(best) if best > 0 else -math.inf
     return result
 
 
@@ -416,34 +582,70 @@ def ns(value):
     return f"{value / NS:.4f}" if math.isfinite(value) else "inf"
 
 
+def wordline_delay(blocks):
+    if not math.isfinite(blocks.clock_to_enr):
+        return math.inf
+    return crossing(blocks.wordline_time, blocks.wordline_drive, blocks.vdd / 2, True)
+
+
+def read_terms(corner, corner_path, timings, paths):
+    """The read window and the held RBL at every supply of the sweep, as statistics.run takes them."""
+    def terms(vdd, cell_sigma):
+        window = np.full((len(vdd), 2), -np.inf)
+        held = np.full((len(vdd), 2), -np.inf)
+        for index, supply in enumerate(vdd):
+            key = supply_key(supply)
+            blocks = corner if math.isclose(supply, corner.vdd) else \
+                supply_blocks(corner, corner_path, timings[key], paths[key])
+            margin = read_margins(blocks)
+            window[index] = [margin[edge] for edge in EDGES]
+            margin = held_margins(paths[key])
+            held[index] = [margin[side] for side in SIDES]
+        # a slower cell stretches the swing in proportion, so the window's margin takes the
+        # spread of ln(cell current); the leakage is taken at its nominal value
+        return {"read": (window, cell_sigma), "held": (held, np.zeros_like(held))}
+    return terms
+
+
 def bench():
     setup = setup_from_environment()
     column = column_wires(setup.netlist)
-    blocks = characterise(setup, column, setup.vdd)
+    supplies = statistics.vdd_sweep(setup.vdd)
+    key = supply_key(setup.vdd)
+    timings = periphery(setup, column, supplies)
+    paths = read_currents(setup, supplies, SWEEP_GRID, "readpath_sweep")
+    corner_path = read_currents(setup, [setup.vdd], FINE_GRID, "readpath")[key]
+    blocks = characterise(setup, column, timings[key], corner_path)
     model = access(blocks)
     transistors = transistor_access(setup, "access", setup.vdd)
 
-    from outread import statistics
     (setup.folder / "margins").mkdir(exist_ok=True)
-    margins = statistics.run(setup.folder / "margins", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                             setup.temp, setup.vdd)
+    figures = statistics.run(setup.folder / "margins", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                             setup.temp, setup.vdd, read_terms(blocks, corner_path, timings, paths))
+    if figures["vmin_is_bound"]:
+        print(f"model: Vmin is at or below {figures['vmin_v']:.2f} V, the bottom of the sweep", file=sys.stderr)
 
-    worst = max(model[edge]["total"] for edge in EDGES)
+    margin = read_margins(blocks, model)
+    held = held_margins(corner_path)
     lines = [
-        ("model_access_ns", ns(worst)),
+        ("model_access_ns", ns(worst(model))),
         ("model_access_rise_ns", ns(model["rise"]["total"])),
         ("model_access_fall_ns", ns(model["fall"]["total"])),
         ("transistor_access_ns", ns(max(transistors.values()))),
-        ("access_error_pct", f"{error_pct(model, transistors):.2f}" if math.isfinite(worst) else "inf"),
+        ("access_error_pct", f"{error_pct(model, transistors):.2f}" if math.isfinite(worst(model)) else "inf"),
         ("clock_to_enr_ns", ns(blocks.clock_to_enr)),
-        ("enr_to_wordline_ns", ns(crossing(blocks.wordline_time, blocks.wordline_drive, blocks.vdd / 2, True))),
+        ("enr_window_ns", ns(blocks.window)),
+        ("enr_to_wordline_ns", ns(wordline_delay(blocks))),
         ("enr_to_rbl_rise_ns", ns(model["rise"]["swing"])),
         ("enr_to_rbl_fall_ns", ns(model["fall"]["swing"])),
+        ("read_window_margin_log", f"{min(margin.values()):.4g}"),
+        ("held_rbl_margin_log", f"{min(held.values()):.4g}"),
         ("receiver_threshold_v", f"{blocks.threshold:.4f}"),
         ("rbl_wire_ff", f"{column.rbl / FF:.3f}"),
         ("rbl_total_ff", f"{float(np.interp(blocks.threshold, blocks.voltage, blocks.capacitance)) / FF:.3f}"),
+        ("periphery_supplies", str(sum(timing.simulated for timing in timings.values()))),
     ]
-    lines += [(name, value) for name, value in margins.items()]
+    lines += [(name, f"{value:.6g}") for name, value in figures.items()]
     for name, value in lines:
         print(f"{name} = {value}")
 
@@ -452,7 +654,11 @@ def sweep():
     setup = setup_from_environment()
     column = column_wires(setup.netlist)
     SWEEP_DIR.mkdir(parents=True, exist_ok=True)
-    characterised = {vdd: characterise(setup, column, vdd) for vdd in sorted(set(SWEEP_VDD) | {setup.vdd})}
+    supplies = sorted(set(SWEEP_VDD) | {setup.vdd})
+    timings = periphery(setup, column, supplies)
+    paths = read_currents(setup, supplies, FINE_GRID, "readpath")
+    characterised = {vdd: characterise(setup, column, timings[supply_key(vdd)], paths[supply_key(vdd)])
+                     for vdd in supplies}
 
     with open(SWEEP_DIR / "access_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -460,8 +666,8 @@ def sweep():
         for vdd, blocks in characterised.items():
             for load in SWEEP_LOAD:
                 model = access(blocks, load)
-                writer.writerow([f"{vdd:.3f}", f"{load:.2f}", ns(max(model[edge]["total"] for edge in EDGES)),
-                                 ns(model["rise"]["total"]), ns(model["fall"]["total"])])
+                writer.writerow([f"{vdd:.3f}", f"{load:.2f}", ns(worst(model)), ns(model["rise"]["total"]),
+                                 ns(model["fall"]["total"])])
 
     with open(SWEEP_DIR / "access_checks.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -469,10 +675,9 @@ def sweep():
         for name, vdd, load in CHECK_POINTS:
             model = access(characterised[vdd], load)
             transistors = transistor_access(setup, f"access_{name}", vdd, (load - 1) * column.rbl)
-            worst = max(model[edge]["total"] for edge in EDGES)
-            writer.writerow([name, f"{vdd:.3f}", f"{load:.2f}", ns(worst), ns(max(transistors.values())),
+            writer.writerow([name, f"{vdd:.3f}", f"{load:.2f}", ns(worst(model)), ns(max(transistors.values())),
                              f"{error_pct(model, transistors):.2f}"])
-            print(f"{name}_model_ns = {ns(worst)}")
+            print(f"{name}_model_ns = {ns(worst(model))}")
             print(f"{name}_transistor_ns = {ns(max(transistors.values()))}")
             print(f"{name}_error_pct = {error_pct(model, transistors):.2f}")
 
@@ -481,10 +686,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m outread.model")
     parser.add_argument("command", choices=["bench", "sweep"])
     command = parser.parse_args(argv).command
-    from outread import margins, statistics
     try:
         bench() if command == "bench" else sweep()
-    except (ModelError, waves.ScoreError, statistics.StatisticsError, margins.MarginError) as error:
+    except (DataError, waves.ScoreError, statistics.StatisticsError, margins.MarginError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from outread import margins
-from outread.model import ModelError, spice_number
-from outread.model import read_table as read_wrdata
+from outread.simdata import DataError, spice_number
+from outread.simdata import read_table as read_wrdata
 
 CELL = "outread_cell"
 RECEIVER = "outread_rx"
@@ -458,7 +458,7 @@ def run_ngspice(directory, name, deck, outputs):
 def read_table(path, names, rows):
     try:
         table = read_wrdata(path, names)
-    except ModelError as error:
+    except DataError as error:
         raise SimulationError(str(error)) from None
     count = len(next(iter(table.values())))
     if count != rows:
@@ -834,8 +834,32 @@ def header_temperature(header_text):
     raise StatisticsError("the header sets no .temp")
 
 
-def run(directory, header_path, netlist_path, temp, vdd_corner):
-    """Margin statistics at the corner and the VDD sweep, written to statistics_vdd.csv."""
+def cell_current_sigma(result, cell=CELL):
+    """Sigma of ln(cell current) pulling RBL up and down, (vdd, 2), from the fight's cell terms.
+
+    A term of the cell alone moves only the cell's side of ln(cell current / holder current).
+    """
+    own = np.array([term.device.owner == cell for term in result.terms])
+    weighted = result.sensitivities[:, :, own] * result.sigmas[own]
+    return np.sqrt(np.sum(weighted * weighted, axis=2))
+
+
+def side_failure(mean, sigma):
+    """Failure probability of a margin with two sides, (vdd, 2), summed over the sides.
+
+    A side with no value fails, and one without a sigma is taken as exact.
+    """
+    mean = np.where(np.isnan(mean), -np.inf, np.asarray(mean, dtype=float))
+    sigma = np.nan_to_num(np.asarray(sigma, dtype=float), nan=0.0)
+    return np.minimum(1.0, np.sum(failure_probability(mean, sigma), axis=1))
+
+
+def run(directory, header_path, netlist_path, temp, vdd_corner, read_terms=None):
+    """Margin statistics at the corner and the VDD sweep, written to statistics_vdd.csv.
+
+    read_terms, when given, is called with the sweep and cell_current_sigma, and returns
+    {name: (mean, sigma)} of further two-sided margins (vdd, 2) that enter the bit-fail sum.
+    """
     directory = Path(directory)
     header_text = Path(header_path).read_text()
     if abs(header_temperature(header_text) - float(temp)) > 1e-6:
@@ -850,18 +874,31 @@ def run(directory, header_path, netlist_path, temp, vdd_corner):
         results[name] = margin_statistics(name, vdd, values, terms, term_sigmas(terms, kit),
                                           [term.step for term in terms])
 
-    failure = np.minimum(1.0, sum(result.failure for result in results.values()))
+    failures = {name: result.failure for name, result in results.items()}
+    extra = read_terms(vdd, cell_current_sigma(results["fight"])) if read_terms else {}
+    for name, (mean, sigma) in extra.items():
+        if np.shape(mean) != (len(vdd), 2) or np.shape(sigma) != (len(vdd), 2):
+            raise StatisticsError(f"the margin {name} does not have two sides at every supply")
+        failures[name] = side_failure(mean, sigma)
+    failure = np.minimum(1.0, sum(failures.values()))
     bits = BITS * failure
 
     with open(directory / "statistics_vdd.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vdd", "bwm_mean_mv", "bwm_sigma_mv", "hsnm_mean_mv", "hsnm_sigma_mv",
-                         "fight_log_mean", "fight_log_sigma", "p_fail", "expected_failing_bits"])
+        header = ["vdd", "bwm_mean_mv", "bwm_sigma_mv", "hsnm_mean_mv", "hsnm_sigma_mv",
+                  "fight_log_mean", "fight_log_sigma"]
+        for name in extra:
+            header += [f"{name}_log_{side}" for side in ("mean_0", "sigma_0", "mean_1", "sigma_1")]
+        writer.writerow(header + [f"p_fail_{name}" for name in failures] + ["p_fail", "expected_failing_bits"])
         for index, supply in enumerate(vdd):
             row = [f"{supply:.4g}"]
             for name, _, _, scale, _ in MARGINS:
                 row += [f"{scale * results[name].mean[index]:.6g}",
                         f"{scale * results[name].sigma[index]:.6g}"]
+            for mean, sigma in extra.values():
+                for side in (0, 1):
+                    row += [f"{mean[index][side]:.6g}", f"{sigma[index][side]:.6g}"]
+            row += [f"{failures[name][index]:.6g}" for name in failures]
             row += [f"{failure[index]:.6g}", f"{bits[index]:.6g}"]
             writer.writerow(row)
 
@@ -879,6 +916,10 @@ def run(directory, header_path, netlist_path, temp, vdd_corner):
                                      f"{scale * slope * sigma:.4g}"])
 
     figures = {"vmin_v": vmin(vdd, bits)}
+    # at the bottom of the sweep Vmin is only a bound from above
+    figures["vmin_is_bound"] = float(figures["vmin_v"] == vdd[0])
+    for name, part in failures.items():
+        figures[f"vmin_{name}_v"] = vmin(vdd, BITS * part)
     for name, _, _, scale, _ in MARGINS:
         mean, sigma = results[name].mean[corner], results[name].sigma[corner]
         if np.isnan(mean):
@@ -909,7 +950,7 @@ def main(argv=None):
         figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
                       float(os.environ["SIGNOFF_VDD"]))
-    except (StatisticsError, ModelError, margins.MarginError, OSError, ValueError) as error:
+    except (StatisticsError, DataError, margins.MarginError, OSError, ValueError) as error:
         print(f"statistics: {error}", file=sys.stderr)
         return 1
 

@@ -96,19 +96,19 @@ def test_spice_numbers(text, value):
 
 
 def test_garbled_spice_number_fails():
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.DataError):
         model.spice_number("1.2.3f")
 
 
 @pytest.mark.parametrize("name", ["garbled_row.waves", "not_finite.waves", "no_header.waves", "empty.waves",
                                   "missing.waves"])
 def test_bad_simulation_output_fails(name):
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.DataError):
         model.read_table(f"{CASES}/{name}", ["time", "v(qcap)"])
 
 
 def test_missing_column_fails():
-    with pytest.raises(model.ModelError, match="no column"):
+    with pytest.raises(model.DataError, match="no column"):
         model.read_table(f"{CASES}/short_row.waves", ["time", "v(rbl)"])
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from outread import model, statistics
-from outread.model import ModelError
+from outread import model, simdata, statistics
+from outread.simdata import DataError
 from outread.statistics import KitError, Mismatch, SimulationError, StatisticsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -398,10 +398,10 @@ def test_read_subcircuit_rejects(text, message):
 
 
 def test_spice_numbers_are_the_models():
-    assert statistics.spice_number is model.spice_number
+    assert statistics.spice_number is model.spice_number is simdata.spice_number
     assert statistics.spice_number("0.15u") == pytest.approx(0.15e-6)
     assert statistics.spice_number("2meg") == 2e6
-    with pytest.raises(ModelError):
+    with pytest.raises(DataError):
         statistics.spice_number("0.1x5")
 
 
@@ -496,3 +496,106 @@ def test_cli_prints_an_infinite_vmin(tmp_path, monkeypatch, capsys):
     assert statistics.main(["bench"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[:2] == ["vmin_v = inf", "fight_ratio_mean_minus_3sigma = 0.42"]
+
+
+# run with a stubbed bench
+
+def stub_device(owner, name, model="sg13_lv_nmos"):
+    return statistics.Device(owner, name, model, ("d", "g", "s", "b"), (("w", "1u"), ("l", "1u")))
+
+
+class StubBench:
+    """Margins linear in one threshold term each, at every supply of the sweep.
+
+    The case kit gives a 5 mV threshold sigma to a 1/1 um NMOS.
+    """
+
+    def __init__(self, directory, header_path, netlist_path, vdd):
+        self.vdd = np.asarray(vdd)
+
+    def margins(self, means, slopes, owners):
+        terms = tuple(statistics.Term(stub_device(owner, f"XM{index}"), "threshold")
+                      for index, owner in enumerate(owners))
+        count = self.vdd.size
+        means = np.broadcast_to(np.asarray(means, dtype=float), (count, 2))
+        slopes = np.broadcast_to(np.asarray(slopes, dtype=float), (count, 2, len(terms)))
+        return terms, synthetic_values(means, slopes, [term.step for term in terms])
+
+    def write_margins(self, parameters):
+        return self.margins([0.030, 0.4], [[2.0], [0.0]], ["outread_cell"])
+
+    def hold_margins(self, parameters):
+        return self.margins([0.4, 0.025], [[0.0], [1.0]], ["outread_cell"])
+
+    def fight_margins(self, parameters):
+        # ln(ratio) 2.0 up and 3.0 down; the cell's term moves the up side by 3 per volt
+        # (15 mV of ln), the receiver's the down side by 4 per volt (20 mV)
+        return self.margins([2.0, 3.0], [[3.0, 0.0], [0.0, 4.0]], ["outread_cell", "outread_rx"])
+
+
+class RoomyBench(StubBench):
+    """The same with write and hold margins wide enough that no bit fails."""
+
+    def write_margins(self, parameters):
+        return self.margins([0.30, 0.4], [[2.0], [0.0]], ["outread_cell"])
+
+    def hold_margins(self, parameters):
+        return self.margins([0.4, 0.25], [[0.0], [1.0]], ["outread_cell"])
+
+
+def stub_run(tmp_path, monkeypatch, read_terms=None, bench=StubBench):
+    monkeypatch.setattr(statistics, "Bench", bench)
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {KIT} mos_tt\n.temp 27\n.param vdd=1.2\n")
+    return statistics.run(tmp_path, header, tmp_path / "cells.spice", 27, 1.2, read_terms)
+
+
+def test_run_sums_every_margin_into_the_bit_fails(tmp_path, monkeypatch):
+    figures = stub_run(tmp_path, monkeypatch)
+    # write 0: 30 mV over 2 * 5 mV; hold q1: 25 mV over 5 mV; the fight and the far sides fail
+    # too rarely to count
+    expected = statistics.failure_probability(0.030, 0.010) + statistics.failure_probability(0.025, 0.005)
+    assert figures["p_fail"] == pytest.approx(float(expected), rel=1e-6)
+    assert figures["expected_failing_bits"] == pytest.approx(statistics.BITS * float(expected), rel=1e-6)
+    assert figures["bwm_mean_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["bwm_sigma_mv"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["hsnm_mean_minus_3sigma_mv"] == pytest.approx(25.0 - 15.0, abs=1e-3)
+
+
+def test_run_takes_the_fight_at_mean_minus_three_sigma(tmp_path, monkeypatch):
+    figures = stub_run(tmp_path, monkeypatch)
+    assert figures["fight_mean_log"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["fight_sigma_log"] == pytest.approx(0.015, rel=1e-4)
+    assert figures["fight_ratio_mean_minus_3sigma"] == pytest.approx(math.exp(2.0 - 0.045), rel=1e-5)
+
+
+def test_run_adds_the_read_terms_and_passes_the_cell_spread(tmp_path, monkeypatch):
+    seen = {}
+
+    def read_terms(vdd, cell_sigma):
+        seen["vdd"], seen["sigma"] = vdd, cell_sigma
+        window = np.where(vdd[:, None] < 0.8, -np.inf, np.full((vdd.size, 2), 0.1))
+        held = np.where(vdd[:, None] < 0.6, -1.0, 2.0) * np.ones((vdd.size, 2))
+        return {"read": (window, cell_sigma), "held": (held, np.zeros_like(held))}
+
+    figures = stub_run(tmp_path, monkeypatch, read_terms, RoomyBench)
+    # only the cell's own term spreads the cell current
+    assert seen["sigma"] == pytest.approx(np.tile([0.015, 0.0], (seen["vdd"].size, 1)))
+    assert figures["p_fail"] == pytest.approx(float(statistics.failure_probability(0.1, 0.015)), rel=1e-6)
+    # log(bits) is interpolated from the highest failing supply to the next one up
+    assert 0.75 < figures["vmin_read_v"] < 0.8 and 0.55 <= figures["vmin_held_v"] < 0.6
+    assert figures["vmin_v"] == pytest.approx(figures["vmin_read_v"])
+    assert figures["vmin_is_bound"] == 0.0
+    rows = (tmp_path / "statistics_vdd.csv").read_text().splitlines()
+    assert "p_fail_read" in rows[0] and "p_fail_held" in rows[0]
+
+
+def test_run_reports_a_bound_at_the_bottom_of_the_sweep(tmp_path, monkeypatch):
+    figures = stub_run(tmp_path, monkeypatch, bench=RoomyBench)
+    assert figures["vmin_v"] == pytest.approx(statistics.VDD_LOW)
+    assert figures["vmin_is_bound"] == 1.0
+
+
+def test_a_read_term_without_two_sides_fails(tmp_path, monkeypatch):
+    with pytest.raises(StatisticsError, match="two sides"):
+        stub_run(tmp_path, monkeypatch, lambda vdd, sigma: {"read": (np.zeros(vdd.size), np.zeros(vdd.size))})

@@ -1,18 +1,22 @@
-outread model block: clock to ENR, and ENR to the far read wordline of row 15
+outread model block: clock to ENR and back, and ENR to the far read wordline of row 15, at each supply of a sweep
 .option klu
 .include $ROOT/spice/outread_ctrl.spice
 .include $ROOT/spice/outread_rowdec.spice
 
 * wires of row 15 and of ENR, set by the model from the extracted column
 .param c_rwl=36f c_rwlb=36f c_enr=18.75f
-.param t_ramp=2n t_clock=4n t_edge=0.1n t_stop=6.5n
+* one 200 MHz cycle: the clock is high for t_high, and ENR must fall before the next edge
+.param t_ramp=0.5n t_clock=1n t_edge=0.1n t_high=2.5n
 
-* supplies
-vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
+* supplies and clock scale with vlevel, which the loop below alters, so the circuit is parsed once
+vlevel level 0 {vdd}
+vramp ramp 0 pwl(0 0 {t_ramp} 1)
+vphase phase 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} 1 {t_clock+t_high} 1 {t_clock+t_high+t_edge} 0)
+bvdd vdd 0 v = v(level) * v(ramp)
+bvddb vddb 0 v = v(level) * v(ramp)
+bclock clk_src 0 v = v(level) * v(phase)
 
 * clock through a kit buffer, as the access bench drives it; a read of row 15 is latched
-vsrc_clk clk_src 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} {vdd})
 xclock clk clk_src vddb 0 sg13g2_buf_8
 xhigh high vddb 0 sg13g2_tiehi
 xlow low vddb 0 sg13g2_tielo
@@ -41,14 +45,31 @@ xenrload enr vdd 0 outread_enrload
 xcenr enr 0 cparasitic c={c_enr}
 xcrbl rbl 0 cparasitic c=15f
 
-.csparam stop_time={t_stop}
+.csparam stop_time={t_clock+2*t_high}
+.csparam fall_time={t_clock+t_high}
 .save v(clk) v(enr) v(rwl15) v(rwlb15)
 .control
 set num_threads=1
-tran 20p $&stop_time
 set wr_singlescale
 set wr_vecnames
-wrdata periphery.waves v(clk) v(enr) v(rwl15) v(rwlb15)
+* the model writes the supplies into this line, from the top down. A lower supply only slows
+* the gates, so the sweep stops after the first supply at which ENR never rises
+foreach supply $SUPPLIES
+  alter vlevel dc = $supply
+  * a cycle ends once ENR has fallen after the clock; ngspice warns that the breakpoint on
+  * time lies in the past from the second supply on, and still honours the condition
+  let settled = $supply / 10
+  stop when time > $&fall_time when v(enr) < $&settled
+  tran 20p $&stop_time 0 200p
+  wrdata periphery_{$supply}.waves v(clk) v(enr) v(rwl15) v(rwlb15)
+  let enr_peak = vecmax(v(enr))
+  let supply_level = $supply
+  if enr_peak < supply_level / 2
+    break
+  end
+  delete all
+  destroy all
+end
 quit
 .endc
 .end

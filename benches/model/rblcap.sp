@@ -30,9 +30,9 @@ xcol d enr
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vrbl 0 $&supply 1m
+dc vrbl 0 $&supply 4m
 wrdata threshold.waves v(rxo)
-tran 10p $&stop_time
+tran 10p $&stop_time 0 50p
 wrdata rblcap.waves v(rbl) i(vrbl)
 quit
 .endc

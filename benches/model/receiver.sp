@@ -43,12 +43,12 @@ foreach drive 5 10 20 40 80 160
   alterparam rbl_start = 0
   alterparam i_drive = {$drive}u
   reset
-  tran 10p $&stop_time
+  tran 10p $&stop_time 0 20p
   wrdata receiver_rise_{$drive}.waves v(rbl) v(rxo) v(q)
   alterparam rbl_start = $&supply
   alterparam i_drive = -{$drive}u
   reset
-  tran 10p $&stop_time
+  tran 10p $&stop_time 0 20p
   wrdata receiver_fall_{$drive}.waves v(rbl) v(rxo) v(q)
 end
 quit

@@ -1,0 +1,40 @@
+"""SPICE numbers and ngspice wrdata tables, shared by the access and margin models."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "meg": 1e6, "k": 1e3}
+
+
+class DataError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumk])?[a-z]*", text.lower())
+    if not match:
+        raise DataError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def read_table(path, needed):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing: the deck wrote no table")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise DataError(f"{path} holds fewer than two rows")
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in needed if name.lower() not in names]
+    if missing:
+        raise DataError(f"{path} has no column {', '.join(missing)}")
+    try:
+        rows = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise DataError(f"{path}: a row is not all numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise DataError(f"{path}: a row has the wrong number of values, or one is not finite")
+    return {name: rows[:, index] for index, name in enumerate(names)}
