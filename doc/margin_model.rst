@@ -301,8 +301,11 @@ bench with a non-zero exit and no figures. The files written are:
    * - File
      - Contents
    * - ``statistics_vdd.csv``
-     - at every supply, the mean and sigma of each margin, each margin's failure probability,
-       ``p_fail`` and ``expected_failing_bits``
+     - at every supply, the mean and sigma of bwm, hsnm and the fight, and ``p_fail`` and
+       ``expected_failing_bits`` with every margin counted
+   * - ``statistics_terms.csv``
+     - at every supply, the mean and sigma in ln of each side of the read window and the held
+       RBL, and each margin's own failure probability
    * - ``statistics_sensitivity.csv``
      - at the corner's supply, for every side and every term of a shifted device, the term's
        sigma, the slope of the margin against it and its sigma contribution
@@ -313,36 +316,55 @@ Results
 -------
 
 The model bench, ``signoff sim signoff/outread.toml model --corner CORNER -j 2``, cell and
-receiver schematic, read path with the extracted column:
+receiver schematic, read path with the extracted column. Vmin is set by the read window at every
+corner. A cell margin's Vmin of 0.50 V is the bottom of the sweep, so it is a bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 12 12 12 14 14
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_hot
+     - fs_hot
    * - vmin_v (V)
-     - TT_VMIN
-     - SS_VMIN
-     - FF_VMIN
-   * - set by
-     - TT_LIMIT
-     - SS_LIMIT
-     - FF_LIMIT
-   * - vmin of bwm / hsnm / fight alone (V)
-     - TT_CELL
-     - SS_CELL
-     - FF_CELL
-   * - read_window_margin_log at the corner's supply
-     - TT_READ
-     - SS_READ
-     - FF_READ
+     - 0.917
+     - 1.054
+     - 0.783
+     - 0.905
+     - 0.872
+   * - Vmin of bwm / hsnm / fight alone (V)
+     - 0.512 / 0.50 / 0.50
+     - 0.660 / 0.50 / 0.530
+     - 0.50 / 0.50 / 0.50
+     - 0.524 / 0.50 / 0.50
+     - 0.50 / 0.50 / 0.50
+   * - read window margin at the corner's supply (ln)
+     - 1.20
+     - 0.530
+     - 1.61
+     - 0.846
+     - 0.947
+   * - held RBL margin at the corner's supply (ln)
+     - 10.3
+     - 15.9
+     - 5.11
+     - 5.43
+     - 6.14
    * - fight ratio at mean - 3 sigma
-     - TT_FIGHT
-     - SS_FIGHT
-     - FF_FIGHT
+     - 8.39
+     - 6.38
+     - 14.5
+     - 10.8
+     - 9.84
+   * - supplies at which the periphery was simulated
+     - 14
+     - 9
+     - 17
+     - 16
+     - 14
 
 Comparison with Monte Carlo
 ---------------------------

@@ -171,8 +171,9 @@ so its delays are never scaled.
 Agreement with the transistors
 ------------------------------
 
-The check points of ``make model`` (``signoff sim benches/model.toml model_sweep --corner tt
--j 2``, model against the slice with the extracted column):
+The check points of ``make model`` (``signoff sim benches/model.toml model_sweep --corner tt``,
+model against the slice with the extracted column). The error is the worse edge's, so it can
+exceed the difference of the worse edges' times.
 
 .. list-table::
    :header-rows: 1
@@ -186,24 +187,28 @@ The check points of ``make model`` (``signoff sim benches/model.toml model_sweep
    * - fitted
      - 1.2
      - 1
-     - MODEL_FITTED
-     - TRANSISTOR_FITTED
-     - ERROR_FITTED
+     - 1.1920
+     - 1.1842
+     - 2.20
    * - double load
      - 1.2
      - 2
-     - MODEL_DOUBLE
-     - TRANSISTOR_DOUBLE
-     - ERROR_DOUBLE
+     - 1.4079
+     - 1.3786
+     - 2.12
    * - quadruple load
      - 1.2
      - 4
-     - MODEL_QUADRUPLE
-     - TRANSISTOR_QUADRUPLE
-     - ERROR_QUADRUPLE
+     - 1.8133
+     - 1.7873
+     - 3.96
    * - low supply
      - 1.0
      - 1
-     - MODEL_LOW
-     - TRANSISTOR_LOW
-     - ERROR_LOW
+     - 1.9247
+     - 1.9045
+     - 1.08
+
+The model's rising edge is 1.1 to 2.2 % slower than the slice's at every point. Its falling
+edge is within 1.1 % at loads 1 and 2 and at 1.0 V, and 4.0 % slow at four times the load
+(1.6792 ns against 1.6152 ns).

@@ -885,21 +885,28 @@ def run(directory, header_path, netlist_path, temp, vdd_corner, read_terms=None)
 
     with open(directory / "statistics_vdd.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        header = ["vdd", "bwm_mean_mv", "bwm_sigma_mv", "hsnm_mean_mv", "hsnm_sigma_mv",
-                  "fight_log_mean", "fight_log_sigma"]
-        for name in extra:
-            header += [f"{name}_log_{side}" for side in ("mean_0", "sigma_0", "mean_1", "sigma_1")]
-        writer.writerow(header + [f"p_fail_{name}" for name in failures] + ["p_fail", "expected_failing_bits"])
+        writer.writerow(["vdd", "bwm_mean_mv", "bwm_sigma_mv", "hsnm_mean_mv", "hsnm_sigma_mv",
+                         "fight_log_mean", "fight_log_sigma", "p_fail", "expected_failing_bits"])
         for index, supply in enumerate(vdd):
             row = [f"{supply:.4g}"]
             for name, _, _, scale, _ in MARGINS:
                 row += [f"{scale * results[name].mean[index]:.6g}",
                         f"{scale * results[name].sigma[index]:.6g}"]
+            row += [f"{failure[index]:.6g}", f"{bits[index]:.6g}"]
+            writer.writerow(row)
+
+    with open(directory / "statistics_terms.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        header = ["vdd"]
+        for name in extra:
+            header += [f"{name}_{part}_{side}" for side in (0, 1) for part in ("log_mean", "log_sigma")]
+        writer.writerow(header + [f"p_fail_{name}" for name in failures])
+        for index, supply in enumerate(vdd):
+            row = [f"{supply:.4g}"]
             for mean, sigma in extra.values():
                 for side in (0, 1):
                     row += [f"{mean[index][side]:.6g}", f"{sigma[index][side]:.6g}"]
             row += [f"{failures[name][index]:.6g}" for name in failures]
-            row += [f"{failure[index]:.6g}", f"{bits[index]:.6g}"]
             writer.writerow(row)
 
     corner = int(np.flatnonzero(np.isclose(vdd, float(vdd_corner)))[0])

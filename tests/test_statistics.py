@@ -586,8 +586,10 @@ def test_run_adds_the_read_terms_and_passes_the_cell_spread(tmp_path, monkeypatc
     assert 0.75 < figures["vmin_read_v"] < 0.8 and 0.55 <= figures["vmin_held_v"] < 0.6
     assert figures["vmin_v"] == pytest.approx(figures["vmin_read_v"])
     assert figures["vmin_is_bound"] == 0.0
+    rows = (tmp_path / "statistics_terms.csv").read_text().splitlines()
+    assert rows[0].split(",")[-5:] == ["p_fail_bwm", "p_fail_hsnm", "p_fail_fight", "p_fail_read", "p_fail_held"]
     rows = (tmp_path / "statistics_vdd.csv").read_text().splitlines()
-    assert "p_fail_read" in rows[0] and "p_fail_held" in rows[0]
+    assert rows[0].split(",")[-2:] == ["p_fail", "expected_failing_bits"]
 
 
 def test_run_reports_a_bound_at_the_bottom_of_the_sweep(tmp_path, monkeypatch):
