@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/outread_%.spice)
 
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 
-.PHONY: all setup netlist generated typical corners crossings mc check test clean layout extract model bist bist-bench flow flow-bench datasheet
+.PHONY: all setup netlist generated pex typical corners crossings mc check test clean layout extract model bist bist-bench flow flow-bench datasheet
 
 all: netlist
 
@@ -33,7 +33,7 @@ build/netlist/outread_%.spice: xschem/outread_%.sch
 		-o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt outread_$* ' $@ || { cat $@.log; rm -f $@; exit 1; }
 
-generated: setup
+generated: setup pex
 	$(PYTHON) spice/gen_netlists.py --check
 	$(PYTHON) -m outread.patterns check
 
@@ -61,7 +61,7 @@ crossings: netlist generated layout
 		done; \
 	done
 
-mc: netlist setup
+mc: netlist setup pex
 	$(SIGNOFF) sim $(CONFIG) bwm --corner ss_cold --samples 300 --out build/mc/bwm
 	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300 --out build/mc/hsnm
 	$(SIGNOFF) sim $(CONFIG) fight --corner ss_cold --samples 300 --out build/mc/fight
@@ -76,14 +76,25 @@ check: test netlist generated
 # magic exits 0 after a script error, so the old GDS is removed first and the new one checked
 layout:
 	@mkdir -p build/gds
-	rm -f build/gds/outread_column.gds
+	rm -f build/gds/outread_column.gds build/gds/outread_three_columns.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/outread_column.tcl < /dev/null > build/gds/outread_column.log 2>&1
-	@test -s build/gds/outread_column.gds || { cat build/gds/outread_column.log; exit 1; }
+	@test -s build/gds/outread_column.gds -a -s build/gds/outread_three_columns.gds || \
+		{ cat build/gds/outread_column.log; exit 1; }
 	$(PYTHON) -m outread.rules build/gds/outread_column.gds
+	$(PYTHON) -m outread.rules build/gds/outread_three_columns.gds
 
-extract: netlist layout
-	$(SIGNOFF) extract signoff/outread_column.toml outread_column
+# Magic's extraction of the drawn columns with every capacitor scaled by the kit's cap corner
+# factor, which the macro signs off on; gen_netlists.py reads the slice's loads from it too
+DRAWN := outread_column outread_three_columns
+
+pex: layout
+	$(SIGNOFF) extract signoff/outread_column.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		$(PYTHON) -m outread.parasitics build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
+
+extract: netlist pex
 	$(SIGNOFF) sim signoff/outread_column.toml column --corner tt
 
 # the model at tt: access against supply and RBL load, checked against the transistors at twice

@@ -1,9 +1,3 @@
-# Outread column: 16 cells on WBL, WBLB and RBL over the receiver and the write driver.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/outread_column.tcl
-# Coordinates are um on the 5 nm grid. Poly gates run vertically and diffusion horizontally,
-# except in the holder's n stack (MHN and the 5 um MHNL), whose channels run down the column.
-
 drc off
 snap internal
 set rows 16
@@ -94,8 +88,7 @@ proc tie {diff cut x y {width 0.45}} {
     square $cut $x $y 0.16
 }
 
-# ---------------------------------------------------------------- cell
-# VSS rail on y = 0, VDDA rail on y = height; rows above and below are mirrored about both
+# cell: VSS rail on y = 0, VDDA rail on y = height; rows above and below are mirrored about both
 
 set height 2.6
 set left -0.26
@@ -210,13 +203,22 @@ foreach x [list $n0 $n2 $n4 $r0 $r2] {
     rect m3 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] [expr {$height + 0.15}]
 }
 
+# The next column's WBL lies 0.72 um from RBL and coupled 3.2 fF into a held RBL, so a VDDA
+# strap runs between them on metal3, with a metal2 piece between their landing pads.
+set x_shield 5.40
+via1 $x_shield $height
+square m2 $x_shield $height 0.29 0.5
+via2 $x_shield $height
+rect m3 [expr {$x_shield - 0.1}] -0.15 [expr {$x_shield + 0.1}] [expr {$height + 0.15}]
+rect m2 [expr {$x_shield - 0.1}] 0 [expr {$x_shield + 0.1}] 0.75
+via2 $x_shield $y_ncut
+
 # wordlines on metal2 across the whole pitch
 foreach y [list $y_rwl $y_wwl $y_rwlb] {
     rect m2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
 }
 
-# ---------------------------------------------------------------- column
-# rows alternate in orientation, so each VSS and VDDA rail and its ties serve two rows
+# column: rows alternate in orientation, so each VSS and VDDA rail and its ties serve two rows
 
 load outread_column
 box 0 0 0 0
@@ -419,16 +421,20 @@ proc port {name layer x y} {
     box [snap $x] [snap $y] [snap $x] [snap $y]
     label $name c $layer
 }
-for {set row 0} {$row < $rows} {incr row} {
-    foreach {name y} [list WWL $y_wwl RWL $y_rwl RWLB $y_rwlb] {
-        if {$row % 2} {
-            set y [expr {($row + 1) * $height - $y}]
-        } else {
-            set y [expr {$row * $height + $y}]
+proc wordline_ports {} {
+    global rows height left y_wwl y_rwl y_rwlb
+    for {set row 0} {$row < $rows} {incr row} {
+        foreach {name y} [list WWL $y_wwl RWL $y_rwl RWLB $y_rwlb] {
+            if {$row % 2} {
+                set y [expr {($row + 1) * $height - $y}]
+            } else {
+                set y [expr {$row * $height + $y}]
+            }
+            port $name$row m2 [expr {$left + 0.15}] $y
         }
-        port $name$row m2 [expr {$left + 0.15}] $y
     }
 }
+wordline_ports
 port VSS m3 $n2 -0.5
 port VDDA m3 $r0 [expr {$height / 2.0}]
 port VDD m1 [expr {$left + 0.2}] $y_vdd
@@ -439,4 +445,26 @@ port D m1 $j3 [expr {$y_d - 0.11}]
 select top cell
 puts "outread_column: [box values] um"
 gds write $gds_out
+
+# three columns abutted at the pitch, for the coupling between neighbours
+set pitch [expr {$right - $left}]
+load outread_three_columns
+box 0 0 0 0
+for {set column 0} {$column < 3} {incr column} {
+    getcell outread_column child 0 0 parent [expr {$column * $pitch}] 0
+}
+wordline_ports
+port VSS m3 $n2 -0.5
+port VDDA m3 $r0 [expr {$height / 2.0}]
+port VDD m1 [expr {$left + 0.2}] $y_vdd
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {$column * $pitch}]
+    port ENR$column m2 [expr {$x + $k1 + 0.1}] $y_enr
+    port RXO$column m1 [expr {$x + $k2}] [expr {$y_enrb - 0.2}]
+    port D$column m1 [expr {$x + $j3}] [expr {$y_d - 0.11}]
+}
+
+select top cell
+puts "outread_three_columns: [box values] um"
+gds write [file join [file dirname $gds_out] outread_three_columns.gds]
 quit -noprompt

@@ -1,5 +1,6 @@
 import bisect
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -286,3 +287,27 @@ def score(bench, folder, report=None):
         return score_access(bench, plan, waves, report)
     errors, checked = check_reads(bench, plan, waves, report)
     return [("bit_errors", errors), ("bits_checked", checked)]
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] != "score" or arguments[1] not in patterns.BENCHES:
+        print(f"usage: python3 -m outread.waves score BENCH, where BENCH is one of {', '.join(patterns.BENCHES)}",
+              file=sys.stderr)
+        return 2
+    name = arguments[1]
+    try:
+        if name in patterns.stale_stimulus():
+            raise ScoreError(f"{patterns.stimulus_path(name)} differs from its generator")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ScoreError("SIGNOFF_DIR is not set, so there is no run folder to read")
+        for key, value in score(patterns.BENCHES[name], Path(folder)):
+            print(f"{key} = {value}")
+    except ScoreError as error:
+        print(f"score {name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -232,7 +232,7 @@ def test_unscored_bench_refuses(tmp_path):
 
 def test_command_fails_without_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert patterns.main(["score", "function"]) == 1
+    assert waves.main(["score", "function"]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "SIGNOFF_DIR" in captured.err
 
@@ -240,14 +240,14 @@ def test_command_fails_without_run_folder(monkeypatch, capsys):
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     written(tmp_path, WALK, *synthetic.captured(WALK, {(0, 0): 0.6}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert patterns.main(["score", "walk"]) == 0
+    assert waves.main(["score", "walk"]) == 0
     assert capsys.readouterr().out == "bit_errors = 1\nbits_checked = 256\n"
 
 
 def test_command_fails_on_a_broken_file(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "garbled_row.waves", tmp_path / "walk.waves")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert patterns.main(["score", "walk"]) == 1
+    assert waves.main(["score", "walk"]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -406,3 +406,49 @@ def test_calibration_needs_both_edges():
     bench = dataclasses.replace(ACCESS, items=(patterns.write(1, 0xFFFF), patterns.read(1, 0)))
     with pytest.raises(ValueError, match="both ways"):
         patterns.calibration_stop(patterns.schedule(bench), bench.signals)
+
+
+# neighbour
+
+def neighbour_windows():
+    cycles = patterns.neighbour_cycles()
+    runs, current = [], []
+    for kind, row, levels in cycles:
+        if kind == "write":
+            current.append((row, levels))
+        elif current:
+            runs.append(current)
+            current = []
+    return cycles, runs
+
+
+def test_neighbour_holds_both_levels_against_the_opposite_cells():
+    cycles, runs = neighbour_windows()
+    reads = [levels[1] for kind, _, levels in cycles if kind == "read"]
+    assert reads == [1, 0]
+    assert len(runs) == 2
+    for held, run in zip(reads, runs):
+        assert {levels[1] for _, levels in run} == {1 - held}
+
+
+def test_neighbour_toggles_both_neighbours_on_every_write():
+    cycles, runs = neighbour_windows()
+    for run in runs:
+        assert [row for row, _ in run] == list(range(patterns.WORDS))
+        before = None
+        for _, (left, _, right) in run:
+            assert left == right
+            assert left != before
+            before = left
+    starts = [index for index, (kind, _, _) in enumerate(cycles) if kind == "write"]
+    for index in (starts[0], starts[patterns.NEIGHBOUR_WRITES]):
+        assert cycles[index - 1][2][0] != cycles[index][2][0]
+
+
+def test_neighbour_stimulus_windows_follow_the_settling_cycles():
+    text = patterns.stimulus_text("neighbour")
+    params = dict(line.split()[1].split("=") for line in text.splitlines() if line.startswith(".param"))
+    edge = patterns.FIRST_EDGE_NS + patterns.PERIOD_NS * (3 + patterns.NEIGHBOUR_SETTLE_CYCLES)
+    assert params["t_one_from"] == f"{edge - patterns.NEIGHBOUR_D_LEAD_NS - 0.5:g}n"
+    assert params["toggles"] == str(patterns.NEIGHBOUR_WRITES)
+    assert "vsrc_rwl15 rwl_src15" in text and "vsrc_wwl0 wwl_src0" in text

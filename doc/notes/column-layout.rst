@@ -17,6 +17,12 @@ the substrate tie under each VSS rail and the n-well tie under each VDDA rail. T
 the supply straps run along the column on metal3, and the wordlines cross each cell on metal2,
 0.2 um wide at 0.41 um pitch, over the full 5.86 um.
 
+The VDDA shield lies between RBL and the cell edge, so that RBL never runs beside a write
+bitline of the next column. It reaches every VDDA rail through a via stack, and in every row a
+metal2 piece, 0.2 by 0.75 um and tied to it, stands between the metal2 landing pads of RBL and
+of the next column's WBL. The reason and the coupling it removes are in
+``rbl-neighbour-coupling.rst``.
+
 .. list-table::
    :header-rows: 1
 
@@ -26,6 +32,9 @@ the supply straps run along the column on metal3, and the wordlines cross each c
    * - WBL, VSS, WBLB, VDDA, RBL
      - metal3, 0.2 um wide
      - x = 0, 1.51, 3.02, 3.73, 4.94
+   * - VDDA shield
+     - metal3, 0.2 um wide, and metal2 beside the landing pads
+     - x = 5.40
    * - RWL, WWL, RWLB of an even row r
      - metal2, 0.2 um wide
      - y = 2.6 r + 1.06, + 1.47, + 1.88
@@ -142,17 +151,19 @@ Size
      - 284.68 um²
 
 The area is the figure ``outread_column.area_um2`` of ``signoff run signoff/outread_column.toml
---only project,drawn,lvs,pex,faults``, run on the GDS of ``make netlist layout``. The same run
-found no violation in the kit's KLayout decks, matched the layout to
-``spice/outread_column.spice`` in LVS (176 devices and 54 ports, with the ten devices of
-``outread_rx``), and caught the planted ``swapped_rwl`` fault. The project's rule script
-(``python -m outread.rules``, run by ``make layout``) reports no violation.
+-j 2``, run on the GDS of ``make netlist generated layout``. The same run found no violation in
+the kit's KLayout decks on the column and on the three-column leaf, matched both to their
+schematics in LVS (176 devices and 54 ports for the column, with the ten devices of
+``outread_rx``, and 528 devices and 60 ports for the leaf), and caught the planted
+``swapped_rwl`` fault. The project's rule script (``python -m outread.rules``, run by ``make
+layout`` on both GDS files) reports no violation.
 
-Abutment is not checked by the sign-off configuration. The kit's decks (``ihp-sg13g2.drc`` and
-``sg13g2_maximal.drc``, with the switches of the sign-off run, on one thread) were run by hand on
-two placements at 5.86 um pitch and found no violation in either. One placement holds three
-copies in the same orientation. The other mirrors the middle copy about the vertical axis, so
-that two right edges and two left edges meet.
+Three columns abutted at the pitch in the same orientation form the leaf
+``outread_three_columns``, drawn by the same script into
+``build/gds/outread_three_columns.gds``. Its schematic is three ``outread_column`` instances
+that share the wordlines and supplies, with their own D, ENR and RXO (ENR0 to ENR2), because
+ENR does not cross the cell edge. The column configuration checks it with DRC and LVS, so that
+every shared edge is checked, and the ``neighbour`` bench simulates its extraction.
 
 Capacitance
 -----------
@@ -172,9 +183,9 @@ signal). A coupling between two of the nets below is therefore counted in both.
      - to VSS, VDD and VDDA (fF)
      - to other signals (fF)
    * - RBL
-     - 15.23
-     - 6.56
-     - 8.67
+     - 22.65
+     - 14.09
+     - 8.56
    * - WBL
      - 7.94
      - 4.92
@@ -184,13 +195,13 @@ signal). A coupling between two of the nets below is therefore counted in both.
      - 7.08
      - 4.10
    * - RWL8
-     - 2.27
-     - 0.31
-     - 1.96
+     - 2.32
+     - 0.37
+     - 1.95
    * - RWLB8
-     - 2.22
-     - 0.39
-     - 1.83
+     - 2.25
+     - 0.43
+     - 1.82
    * - WWL8
      - 3.52
      - 0.38
@@ -200,40 +211,24 @@ signal). A coupling between two of the nets below is therefore counted in both.
      - 0.36
      - 0.47
 
-Row 8 stands for every row. Over the 16 rows RWL ranges from 2.266 to 2.273 fF, RWLB from 2.220 to
-2.221 fF and WWL from 3.515 to 3.518 fF. Of a row's WWL figure, 1.34 fF is coupling to its RWL and
+Row 8 stands for every row. Over the 16 rows RWL ranges from 2.315 to 2.322 fF, RWLB from 2.251 to
+2.252 fF and WWL from 3.521 to 3.524 fF. Of a row's WWL figure, 1.34 fF is coupling to its RWL and
 1.34 fF to its RWLB, the neighbouring metal2 tracks. The largest part of HOLD's figure to other
-signals is 0.23 fF to RXO, the holder's own input. The whole column carries 141.72 fF of wire
-capacitance, the figure ``outread_column.wiring_fF`` of the same run.
+signals is 0.23 fF to RXO, the holder's own input. The whole column carries 152.92 fF of wire
+capacitance (``outread_column.wiring_fF`` of the sign-off run above). Of RBL's figure, 11.45 fF
+is to VDDA, most of it to the shield, and 0.31 fF to the column's own WBLB.
+
+In the macro configuration the column and the three-column leaf are simulated from
+``build/pex``, which ``make pex`` writes from Magic's extraction with every capacitor scaled by
+the kit's cap corner factor (``extracted-cap-corner.rst``). The slice and the macro netlists take
+the wire loads of the columns that they do not draw from the same file.
 
 Column bench
 ------------
 
 The ``column`` bench simulates the extracted column alone, writes every row and reads it back in
-both polarities, and prints ``bit_errors``. Each corner was run once, one after the other, with
-``signoff sim signoff/outread_column.toml column --corner CORNER -j 1 --out FOLDER`` on the
-layout above, which ``signoff sim`` extracts again for the run. CPU time is the user and system
-time that ``/usr/bin/time -v`` gave for the whole command, on one core.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - bit_errors
-     - bits_checked
-     - CPU time (s)
-   * - tt
-     - 0
-     - 33
-     - 119.7
-   * - ss_cold
-     - 0
-     - 33
-     - 107.7
-   * - ff_hot
-     - 0
-     - 33
-     - 101.0
+both polarities, and prints ``bit_errors``. In the sign-off run above it found no bit error in
+33 bits at tt, ss_cold and ff_hot, and the whole run took 186 s of wall time on two cores.
 
 The 33 bits are the 16 rows read once in each polarity and one read of row 0 ahead of the first
 read of a 1, which is scored like the others.
