@@ -90,4 +90,6 @@ project, extracted column).
 
 The loads cost about 95 ps of access and 50 ps of slack, the cap corner about 70 ps of each,
 and the shield, whose RBL carries 22.65 fF against 15.23 fF, about 210 ps. The window slack at
-ss_cold keeps 12 ps over its 250 ps limit.
+ss_cold keeps 12 ps over its 250 ps limit. An ENR inverter of twice the size
+(``sg13g2_inv_16``) was tried on a copy: the slack grew to 270.9 ps but access slowed to
+2.417 ns, because the NAND ahead of it then drives twice the gate load, so it was not kept.
