@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from outread import patterns
-from outread.model import ModelError, read_table
+from outread.simdata import DataError, read_table
 from outread.statistics import (CELL, PARAMETERS, StatisticsError, header_temperature, instance,
                                 kit_mismatch, logical_lines, mismatch_library, mismatch_terms,
                                 read_subcircuit, run_ngspice, shifted_subcircuit, term_sigmas,
@@ -124,7 +124,7 @@ def deck(title, header, body, table, vectors):
 def last_row(path, vectors):
     try:
         table = read_table(path, ["time"] + vectors)
-    except ModelError as error:
+    except DataError as error:
         raise LeakageError(str(error)) from None
     if abs(table["time"][-1] - STOP) > 1e-3 * STOP:
         raise LeakageError(f"{path}: the transient stopped at {table['time'][-1]:.4g} s")
@@ -400,7 +400,7 @@ def main(argv=None):
         figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
                       float(os.environ["SIGNOFF_VDD"]), parameters)
-    except (StatisticsError, ModelError, OSError, ValueError) as error:
+    except (StatisticsError, DataError, OSError, ValueError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1
 
