@@ -66,6 +66,7 @@ mc: netlist setup layout pex
 	$(SIGNOFF) sim $(CONFIG) hsnm --corner ff_hot --at vdd=1.08 --samples 300 --out build/mc/hsnm
 	$(SIGNOFF) sim $(CONFIG) fight --corner ss_cold --samples 300 --out build/mc/fight
 	$(SIGNOFF) sim $(CONFIG) rblleak --corner ff_hot --samples 300 --out build/mc/rblleak
+	$(SIGNOFF) sim benches/mc.toml standby --corner ff_hot --samples 30 --out build/mc/standby
 
 test: setup
 	$(PYTHON) -m pytest -q tests
