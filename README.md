@@ -117,10 +117,11 @@ means that every failing item is on the pending list `signoff/pending`.
 | `make typical` | netlists the schematics and runs the function bench at tt |
 | `make corners` | the function and walk benches at the five corners, and at ss, 1.08 V, 105 C |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges (`doc/crossings.rst`) |
-| `make mc` | the write-margin, hold-SNM, fight and rblleak benches with 300 mismatch samples, each into `build/mc/BENCH` |
+| `make mc` | the write-margin, hold-SNM, fight and rblleak benches with 300 mismatch samples, and the macro's standby bench with 30 (`benches/mc.toml`), each into `build/mc/BENCH` |
 | `make check` | the tests, the generated-file checks and `signoff run` on the macro |
 | `make netlist` | the leaf schematics to `build/netlist/` |
-| `make layout` | draws the column with Magic into `build/gds/outread_column.gds` and measures LU.b and the wide-metal spacings on it (`python3 -m outread.rules`) |
+| `make layout` | draws the column with Magic into `build/gds/outread_column.gds`, and three abutted columns into `build/gds/outread_three_columns.gds`, and measures LU.b and the wide-metal spacings on both (`python3 -m outread.rules`) |
+| `make pex` | Magic's extraction of both drawn cells, its capacitors scaled to the corner's cap setting, into `build/pex/` |
 | `make extract` | extracts the drawn column and runs its `column` bench at tt |
 | `make model` | sweeps the model's access at tt against supply and RBL load, and checks it against the transistors at twice the RBL load and at 1.0 V (`build/model/`) |
 | `make bist` | the March C- self-test controller's cocotb bench in Icarus, against the model's memory |
@@ -217,7 +218,7 @@ flip-flop and 10 fF, and runs at its corner's supply. The function bench launche
 from flip-flops on CLK rising. The other macro benches drive them through buffers whose sources
 switch 0.3 ns after CLK rising, which keeps their run time down. The transient benches take their stimulus from `benches/stimulus/`, which
 `python3 -m outread.patterns stimulus BENCH` writes, and are scored by the post script
-`python3 -m outread.patterns score BENCH`. The DC margin benches are scored by
+`python3 -m outread.waves score BENCH`. The DC margin benches are scored by
 `python3 -m outread.margins`.
 
 | bench | circuit | figures |
@@ -258,13 +259,29 @@ with 300-sample Monte Carlo runs are in `doc/model.rst` and `doc/margin_model.rs
 
 `rtl/outread_march.sv` is a March C- controller (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0;
 r0) for the macro's CE, WE, A, D and Q, on a row-stripe background: the word written as 0 at
-address A is A0 repeated, so consecutive reads expect opposite data and every read must move
-RBL. It reports done, fail, and the first failing address and its lowest failing bit. The
-cocotb bench `tests/bist/march_bench.py` runs it in Icarus against `outread/memory.py`, which
-injects stuck-at, transition, coupling (aggressor above and below the victim), address-decoder
-and held-RBL faults. `tests/bist/run.py` prints `failures`, counting every listed test that
-failed or did not run. `flow/run_flow.sh` takes the controller through the kit's stock ORFS flow
-at 200 MHz and times the routed layout at the slow and fast corners.
+address A is 5555 hex, inverted where A0 is 1. Consecutive reads expect opposite data, so every
+read must move RBL, and neighbouring bits always differ, so a bridge between two outputs fails.
+The controller captures Q in a register one clock after the macro samples the read and compares
+it a clock later, so Q has a whole cycle. It reports done, fail, and the first failing address
+and its lowest failing bit. An unknown bit on Q fails like a wrong one.
+
+| Q timing at the controller | value |
+|---|---|
+| Q budget, latest valid Q after CLK rising (`q_budget_ns`) | 4.0 ns, the specification's read access limit, 1.98 ns above the worst extracted access |
+| Q hold, earliest change of Q after CLK rising (`q_hold_ns`) | 0.10 ns |
+
+Both figures are set once, in `flow/constraint.sdc`. The flow times Q's input paths against
+them, and the cocotb bench reads them there and drives Q unknown from the hold time until the
+budget on every read.
+
+The cocotb bench `tests/bist/march_bench.py` runs the controller in Icarus against
+`outread/memory.py`, which injects stuck-at, transition, coupling (aggressor above and below
+the victim), address-decoder, held-RBL and output-bridge faults. Two coupling faults are first
+caught by down r1 w0 and by the last r0, and the bench checks which element raised fail. Two
+tests answer one read with unknown bits. `tests/bist/run.py` prints `failures`, counting every
+listed test that failed or did not run, and `make bist` exits 1 when one failed.
+`flow/run_flow.sh` takes the controller through the kit's stock ORFS flow at 200 MHz, times the
+routed layout at the slow and fast corners, and prints the route and antenna violations.
 
 ## References
 
