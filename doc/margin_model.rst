@@ -189,26 +189,21 @@ divide their sigma.
      - 0.15/0.5
      - 8.0
      - 1.20
-   * - cell MPD1, MPD2, MA1, MA2
+   * - cell MPD1, MPD2, MA1, MA2, MRN, MTN
      - NMOS
      - 0.2/0.13
      - 24.2
      - 3.10
    * - cell MRP
      - PMOS
-     - 0.6/0.25
-     - 5.7
-     - 0.85
-   * - cell MRN, MTN
-     - NMOS
-     - 0.4/0.13
-     - 17.1
-     - 2.19
+     - 0.4/0.25
+     - 7.0
+     - 1.04
    * - cell MTP
      - PMOS
-     - 0.45/0.2
-     - 7.3
-     - 1.10
+     - 0.3/0.25
+     - 8.0
+     - 1.20
    * - receiver MRP
      - PMOS
      - 0.3/0.13
@@ -236,9 +231,9 @@ divide their sigma.
      - 3.58
    * - receiver MHNL
      - NMOS
-     - 0.15/5
-     - 4.5
-     - 0.58
+     - 0.15/8
+     - 3.6
+     - 0.46
 
 Failure probability and Vmin
 ----------------------------

@@ -107,9 +107,9 @@ set n4 3.02
 set r0 3.73
 set c5 4.045
 set r1 4.36
-set c6 4.65
-set r2 4.94
-set xwl 5.345
+set c6 4.675
+set r2 4.99
+set xwl 5.395
 
 # wordline tracks on metal2, and the two metal1 tracks of the cross-coupled pair
 set y_rwl 1.06
@@ -130,18 +130,18 @@ chain ndiff ndc 0.4 1 [list [list contact $n0] [list gate $c1 0.2 0.13] [list co
     [list gate $c4 0.2 0.13] [list contact $n4]]
 chain pdiff pdc 2.2 -1 [list [list contact $n1] [list gate $c2 0.15 0.5] [list contact $n2] \
     [list gate $c3 0.15 0.5] [list contact $n3]]
-chain ndiff ndc 0.4 1 [list [list contact $r0] [list gate $c5 0.4 0.13] [list contact $r1] \
-    [list gate $c6 0.4 0.13] [list contact $r2]]
-chain pdiff pdc 2.2 -1 [list [list contact $r0] [list gate $c5 0.6 0.25] [list contact $r1] \
-    [list gate $c6 0.45 0.2] [list contact $r2]]
+chain ndiff ndc 0.4 1 [list [list contact $r0] [list gate $c5 0.2 0.13] [list contact $r1] \
+    [list gate $c6 0.2 0.13] [list contact $r2]]
+chain pdiff pdc 2.2 -1 [list [list contact $r0] [list gate $c5 0.4 0.25] [list contact $r1] \
+    [list gate $c6 0.3 0.25] [list contact $r2]]
 
 # storage gates run from the n strip to the p strip
 foreach x [list $c2 $c3] {
     rect poly [expr {$x - 0.065}] 0.6 [expr {$x + 0.065}] 1.3
     rect poly [expr {$x - 0.25}] 1.15 [expr {$x + 0.25}] 2.05
 }
-rect poly [expr {$c5 - 0.065}] 0.8 [expr {$c5 + 0.065}] 1.3
-rect poly [expr {$c5 - 0.125}] 1.15 [expr {$c5 + 0.125}] 1.6
+rect poly [expr {$c5 - 0.065}] 0.75 [expr {$c5 + 0.065}] 1.3
+rect poly [expr {$c5 - 0.125}] 1.15 [expr {$c5 + 0.125}] 1.65
 
 # cross-coupling: QB to both inverter gates of QB, Q to the other
 gate_tap $c2 $y_qb 0
@@ -164,10 +164,10 @@ foreach x [list $x_wwl1 $x_wwl2] {
 }
 
 # read wordline taps right of RBL: RWL leaves the n gate upwards, RWLB the p gate downwards
-rect poly [expr {$c6 - 0.065}] 0.8 [expr {$c6 + 0.065}] 1.125
+rect poly [expr {$c6 - 0.065}] 0.75 [expr {$c6 + 0.065}] 1.125
 rect poly [expr {$c6 - 0.065}] 0.995 $xwl 1.125
-rect poly [expr {$c6 - 0.1}] 1.53 [expr {$c6 + 0.1}] 1.75
-rect poly [expr {$c6 - 0.1}] 1.53 $xwl 1.66
+rect poly [expr {$c6 - 0.125}] 1.53 [expr {$c6 + 0.125}] 1.75
+rect poly [expr {$c6 - 0.125}] 1.53 $xwl 1.66
 rect poly [expr {$xwl - 0.15}] 1.53 [expr {$xwl + 0.15}] $y_rwlb
 gate_tap $xwl $y_rwl
 gate_tap $xwl $y_rwlb
@@ -188,30 +188,38 @@ tie psd psc $x_tie 0 0.65
 tie nsd nsc $x_tie $height
 
 # bitlines and supply straps on metal3, landed through metal2 pads
-foreach x [list $n0 $n4 $r2] {
+# VSS takes the track on the cell edge and WBL moves in to x = 1.51, so that the track beside
+# RBL across the edge is the next column's VSS and not its WBL, which coupled 3.2 fF into a
+# held RBL.
+set x_vss $n0
+set x_wbl $n2
+foreach x [list $n4 $r2] {
     landing m1 $x $y_ncut
     via1 $x $y_ncut
     rect m2 [expr {$x - 0.145}] 0.25 [expr {$x + 0.145}] 0.75
     via2 $x $y_ncut
 }
-foreach {x y} [list $n2 0 $r0 $height] {
-    via1 $x $y
-    square m2 $x $y 0.5 0.29
-    via2 $x $y
-}
-foreach x [list $n0 $n2 $n4 $r0 $r2] {
+# WBL's via1 sits right of its contact, on metal1 stretched to 0.18 um from Q, to keep its
+# metal2 farther from the previous column's RBL pad
+set x_wbl_via [expr {$n0 + 0.2}]
+landing m1 $n0 $y_ncut
+rect m1 $n0 [expr {$y_ncut - 0.16}] [expr {$n1 - 0.26}] [expr {$y_ncut + 0.16}]
+via1 $x_wbl_via $y_ncut
+rect m2 [expr {$x_wbl_via - 0.15}] [expr {$y_ncut - 0.1}] [expr {$x_wbl + 0.15}] [expr {$y_ncut + 0.1}]
+via2 $x_wbl $y_ncut
+via1 $x_vss 0
+rect m2 [expr {$x_vss - 0.105}] -0.15 [expr {$x_vss + 0.5}] 0.15
+via2 $x_vss 0
+via1 $r0 $height
+square m2 $r0 $height 0.5 0.29
+via2 $r0 $height
+foreach x [list $x_vss $x_wbl $n4 $r0 $r2] {
     rect m3 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] [expr {$height + 0.15}]
 }
 
-# The next column's WBL lies 0.72 um from RBL and coupled 3.2 fF into a held RBL, so a VDDA
-# strap runs between them on metal3, with a metal2 piece between their landing pads.
-set x_shield 5.40
-via1 $x_shield $height
-square m2 $x_shield $height 0.29 0.5
-via2 $x_shield $height
-rect m3 [expr {$x_shield - 0.1}] -0.15 [expr {$x_shield + 0.1}] [expr {$height + 0.15}]
-rect m2 [expr {$x_shield - 0.1}] 0 [expr {$x_shield + 0.1}] 0.75
-via2 $x_shield $y_ncut
+# a VSS stub on metal1 between RBL's landing and the next column's WBL landing
+set x_stub [expr {$r2 + 0.455}]
+rect m1 [expr {$x_stub - 0.08}] 0 [expr {$x_stub + 0.08}] [expr {$y_ncut + 0.16}]
 
 # wordlines on metal2 across the whole pitch
 foreach y [list $y_rwl $y_wwl $y_rwlb] {
@@ -267,7 +275,8 @@ set y_rbl_tap -1.5
 set y_rxo -1.9
 set y_hold -1.9
 set mhnl_top -1.4
-set y_vss [expr {$mhnl_top - 5.0 - 0.22}]
+set mhnl_length 8.0
+set y_vss [expr {$mhnl_top - $mhnl_length - 0.22}]
 
 chain ndiff ndc $bottom_n -1 [list [list contact $k0] [list gate $g1 0.15 0.13] [list contact $k1]]
 chain ndiff ndc $bottom_n -1 [list [list contact $k1] [list gate $g2 0.9 0.13] [list contact $k2]]
@@ -283,7 +292,7 @@ rect ndiff [expr {$x_mhn - 0.075}] $y_vss [expr {$x_mhn + 0.075}] [expr {$bottom
 square ndiff $x_mhn $y_vss 0.3
 square ndc $x_mhn $y_vss 0.16
 rect poly $x_rxo [expr {$y_mhn - 0.065}] [expr {$x_mhn + 0.255}] [expr {$y_mhn + 0.065}]
-rect poly [expr {$x_mhn - 0.255}] [expr {$mhnl_top - 5.0}] [expr {$x_mhn + 0.255}] $mhnl_top
+rect poly [expr {$x_mhn - 0.255}] [expr {$mhnl_top - $mhnl_length}] [expr {$x_mhn + 0.255}] $mhnl_top
 
 # MHNL gate on the VDD rail, MHPL gate down to the bottom VSS rail
 gate_tap $x_rxo $y_vdd 0
@@ -387,7 +396,7 @@ foreach x [list $j0 $j2 $j4] {
 }
 
 # WBL and WBLB up to the bitlines
-foreach {x bitline} [list $j0 $n0 $j4 $n4] {
+foreach {x bitline} [list $j0 $x_wbl $j4 $n4] {
     landing m1 $x $y_bitvia
     via1 $x $y_bitvia
     rect m2 [expr {min($x, $bitline) - 0.145}] [expr {$y_bitvia - 0.25}] \
@@ -403,10 +412,10 @@ foreach x [list $j1 $j3] {
 }
 rect m1 $left [expr {$y_vdd - 0.15}] $right [expr {$y_vdd + 0.15}]
 rect m1 $left [expr {$y_vss - 0.15}] $right [expr {$y_vss + 0.15}]
-via1 $n2 $y_vss
-square m2 $n2 $y_vss 0.5 0.29
-via2 $n2 $y_vss
-rect m3 [expr {$n2 - 0.1}] [expr {$y_vss - 0.15}] [expr {$n2 + 0.1}] 0
+via1 $x_vss $y_vss
+square m2 $x_vss $y_vss 0.5 0.29
+via2 $x_vss $y_vss
+rect m3 [expr {$x_vss - 0.1}] [expr {$y_vss - 0.15}] [expr {$x_vss + 0.1}] 0
 
 # periphery well and ties; the n stack's strip keeps 0.31 um (NW.d) from the next column's well
 rect nwell $left [expr {$bottom_p - 1.55}] [expr {$k5 + 0.46}] [expr {$bottom_n - 1.5}]
@@ -435,7 +444,7 @@ proc wordline_ports {} {
     }
 }
 wordline_ports
-port VSS m3 $n2 -0.5
+port VSS m3 $x_vss -0.5
 port VDDA m3 $r0 [expr {$height / 2.0}]
 port VDD m1 [expr {$left + 0.2}] $y_vdd
 port ENR m2 [expr {$k1 + 0.1}] $y_enr
@@ -454,7 +463,7 @@ for {set column 0} {$column < 3} {incr column} {
     getcell outread_column child 0 0 parent [expr {$column * $pitch}] 0
 }
 wordline_ports
-port VSS m3 $n2 -0.5
+port VSS m3 $x_vss -0.5
 port VDDA m3 $r0 [expr {$height / 2.0}]
 port VDD m1 [expr {$left + 0.2}] $y_vdd
 for {set column 0} {$column < 3} {incr column} {

@@ -51,26 +51,26 @@ C {lab_pin.sym} -60 30 0 0 {name=l21 lab=WBLB}
 C {lab_pin.sym} -100 60 0 0 {name=l22 lab=WWL}
 C {lab_pin.sym} -60 90 0 0 {name=l23 lab=QB}
 C {lab_pin.sym} -60 60 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MRP l=0.25u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {rising read edge; l=0.25u leaks 5 times less than minimum length for 40 % less drive} 260 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MRP l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rising read edge; l=0.25u leaks 5 times less than minimum length, and 0.4 um leaks 0.79 nA against 1.02 nA at 0.6 um at ff_hot} 260 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -250 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} 200 -220 0 0 {name=l26 lab=QB}
 C {lab_pin.sym} 240 -190 0 0 {name=l27 lab=RD}
 C {lab_pin.sym} 240 -220 0 0 {name=l28 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -120 0 0 {name=MRN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {falling read edge, balanced against the rising one through the pass gate} 260 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -120 0 0 {name=MRN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {falling read edge; 0.2 um leaks 0.87 nA against 1.38 nA at ff_hot, and the falling read has the room} 260 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -150 0 0 {name=l29 lab=RD}
 C {lab_pin.sym} 200 -120 0 0 {name=l30 lab=QB}
 C {lab_pin.sym} 240 -90 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 240 -120 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MTN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {passes the low level and starts the rising edge} 260 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MTN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {passes the low level and starts the rising edge; 0.2 um like MRN, which it follows in series} 260 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 30 0 0 {name=l33 lab=RD}
 C {lab_pin.sym} 200 60 0 0 {name=l34 lab=RWL}
 C {lab_pin.sym} 240 90 0 0 {name=l35 lab=RBL}
 C {lab_pin.sym} 240 60 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MTP l=0.2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {passes the high level; l=0.2u halves its leakage into a held RBL} 260 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MTP l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {passes the high level; 0.3/0.25 leaks 0.68 nA into a held RBL against 1.21 nA at 0.45/0.2, ff_hot} 260 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 130 0 0 {name=l37 lab=RD}
 C {lab_pin.sym} 200 160 0 0 {name=l38 lab=RWLB}
 C {lab_pin.sym} 240 190 0 0 {name=l39 lab=RBL}

@@ -50,8 +50,8 @@ C {lab_pin.sym} 140 -30 0 0 {name=l25 lab=HOLD}
 C {lab_pin.sym} 100 0 0 0 {name=l26 lab=RXO}
 C {lab_pin.sym} 140 30 0 0 {name=l27 lab=HN}
 C {lab_pin.sym} 140 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 0 {name=MHNL l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {always on: holds a 0 against the slower pull-up of the cell, a seventh of it at ss_cold} 160 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 0 {name=MHNL l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always on: holds a 0 against the slower pull-up of the cell; 8 um keeps the fight ratio with the narrower read port} 160 70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 70 0 0 {name=l29 lab=HN}
 C {lab_pin.sym} 100 100 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 140 130 0 0 {name=l31 lab=VSS}

@@ -17,11 +17,18 @@ the substrate tie under each VSS rail and the n-well tie under each VDDA rail. T
 the supply straps run along the column on metal3, and the wordlines cross each cell on metal2,
 0.2 um wide at 0.41 um pitch, over the full 5.86 um.
 
-The VDDA shield lies between RBL and the cell edge, so that RBL never runs beside a write
-bitline of the next column. It reaches every VDDA rail through a via stack, and in every row a
-metal2 piece, 0.2 by 0.75 um and tied to it, stands between the metal2 landing pads of RBL and
-of the next column's WBL. The reason and the coupling it removes are in
-``rbl-neighbour-coupling.rst``.
+The VSS strap runs on the cell edge, so that the metal3 track beside RBL across the edge is the
+next column's VSS and RBL never runs beside a write bitline. WBL leaves its access contact at
+x = 0 through a via1 at x = 0.2 and a metal2 jog at y = 0.45 to 0.65 to its strap at x = 1.51.
+In every row a metal1 stub, 0.16 um wide at x = 5.445, runs from the VSS rail up to y = 0.71
+between RBL's landing and the next column's WBL landing. The reason and the coupling it removes
+are in ``rbl-neighbour-coupling.rst``.
+
+The read port sits right of the storage chain: the read inverter (MRN 0.2/0.13, MRP 0.4/0.25)
+on contacts at x = 3.73 and 4.36 and the pass gate (MTN 0.2/0.13, MTP 0.3/0.25) on contacts at
+4.36 and 4.99, with their gates at x = 4.045 and 4.675. Each contact keeps 0.11 um (Cnt.f) from
+the 0.25 um PMOS gates beside it. RWL and RWLB reach the pass gate through poly from contacts at
+x = 5.395, 0.18 um of metal1 clear of the RBL strap.
 
 .. list-table::
    :header-rows: 1
@@ -29,12 +36,12 @@ of the next column's WBL. The reason and the coupling it removes are in
    * - net
      - layer
      - position
-   * - WBL, VSS, WBLB, VDDA, RBL
+   * - VSS, WBL, WBLB, VDDA, RBL
      - metal3, 0.2 um wide
-     - x = 0, 1.51, 3.02, 3.73, 4.94
-   * - VDDA shield
-     - metal3, 0.2 um wide, and metal2 beside the landing pads
-     - x = 5.40
+     - x = 0, 1.51, 3.02, 3.73, 4.99
+   * - VSS stub between the landings
+     - metal1, 0.16 um wide
+     - x = 5.445, y = 0 to 0.71 from each VSS rail
    * - RWL, WWL, RWLB of an even row r
      - metal2, 0.2 um wide
      - y = 2.6 r + 1.06, + 1.47, + 1.88
@@ -47,7 +54,7 @@ Foot
 
 The receiver sits directly below the array and shares row 0's VSS rail. Its n devices hang from
 that rail, and its p devices stand on a VDD rail at y = -3.0. The write driver is mirrored below
-the VDD rail, with its own VSS rail at y = -6.62, and the driver's p devices share the receiver's
+the VDD rail, with its own VSS rail at y = -9.62, and the driver's p devices share the receiver's
 n-well. From left to right the receiver holds the local ENR inverter, the RBL inverter and the
 bus holder.
 
@@ -70,23 +77,23 @@ bus holder.
      - 0.15/0.13
      - x = 4.515
    * - MHN, MHNL (strip at x = 5.215)
-     - 0.15/0.13, 0.15/5
-     - y = -1.05, and y = -1.4 to -6.4
+     - 0.15/0.13, 0.15/8
+     - y = -1.05, and y = -1.4 to -9.4
 
 The holder's p stack and MTP share one strip of p diffusion. It runs from the VDD contact at
 x = 1.91 through MHPL and MHP, which meet at HP without a contact, to the HOLD contact at
-x = 3.66, and through MTP to the RBL contact at x = 4.23. MHNL's 5 um gate cannot lie across
+x = 3.66, and through MTP to the RBL contact at x = 4.23. MHNL's 8 um gate cannot lie across
 the column, so MHN and MHNL sit on one strip of n diffusion, 0.15 um wide, along the right edge.
 The strip leaves the HOLD contact at (4.80, -0.55), which MTN shares, and ends at a source
-contact on the driver's VSS rail. HN is the stretch of strip between the two gates and has no
-contact. The foot's n-well ends at x = 4.69, and the strip keeps 0.31 um (NW.d) from the n-well
+contact on the driver's VSS rail, which lies 3 um below the driver's n devices because of it.
+HN is the stretch of strip between the two gates and has no contact. The foot's n-well ends at x = 4.69, and the strip keeps 0.31 um (NW.d) from the n-well
 of a column abutted on its right.
 
 The two long devices are always on. MHNL's gate has a poly contact under the VDD rail at
 x = 4.92, and MHPL's gate continues on poly down to a contact on the bottom VSS rail at
 x = 2.83.
 
-RBL comes down from the array on metal3, jogs from x = 4.94 to 4.23 and drops through via stacks
+RBL comes down from the array on metal3, jogs from x = 4.99 to 4.23 and drops through via stacks
 onto the RBL contacts of MTN and MTP. Metal1 takes it from the n contact to the RBL inverter's
 gate. HOLD runs on metal1 from the n contact to x = 5.33, down the right edge to y = -1.9 and
 back to the p contact. RXO runs on metal2 at y = -1.9 from the RBL inverter's drains past the
@@ -110,7 +117,7 @@ Every port is labelled on metal in the top cell.
      - each row's track, at the left edge
    * - VSS
      - metal3
-     - the strap at x = 1.51
+     - the strap at x = 0
    * - VDDA
      - metal3
      - the strap at x = 3.73
@@ -142,16 +149,17 @@ Size
    * - array, 16 rows
      - 41.6 um
    * - foot, row 0's VSS rail centre to the bottom VSS rail centre
-     - 6.62 um
-   * - height between the outer rail edges (y from -6.77 to 41.75)
-     - 48.52 um
-   * - bounding box, with the pSD of the two end ties (y from -6.80 to 41.78)
-     - 5.86 by 48.58 um
+     - 9.62 um
+   * - height between the outer rail edges (y from -9.77 to 41.75)
+     - 51.52 um
+   * - bounding box, with the pSD of the two end ties (y from -9.80 to 41.78)
+     - 5.86 by 51.58 um
    * - area
-     - 284.68 um²
+     - 302.26 um²
 
-The area is the figure ``outread_column.area_um2`` of ``signoff run signoff/outread_column.toml
--j 2``, run on the GDS of ``make netlist generated layout``. The same run found no violation in
+The foot grew by 3 um with the holder's 0.15/8 um NMOS. The area is the figure
+``outread_column.area_um2`` of ``signoff run signoff/outread_column.toml -j 2``, run on the GDS
+of ``make netlist generated layout pex``. The same run found no violation in
 the kit's KLayout decks on the column and on the three-column leaf, matched both to their
 schematics in LVS (176 devices and 54 ports for the column, with the ten devices of
 ``outread_rx``, and 528 devices and 60 ports for the leaf), and caught the planted
@@ -183,40 +191,42 @@ signal). A coupling between two of the nets below is therefore counted in both.
      - to VSS, VDD and VDDA (fF)
      - to other signals (fF)
    * - RBL
-     - 22.65
-     - 14.09
-     - 8.56
+     - 15.61
+     - 7.24
+     - 8.37
    * - WBL
-     - 7.94
-     - 4.92
-     - 3.02
+     - 14.40
+     - 5.71
+     - 8.69
    * - WBLB
-     - 11.18
-     - 7.08
-     - 4.10
+     - 11.22
+     - 5.75
+     - 5.47
    * - RWL8
-     - 2.32
-     - 0.37
-     - 1.95
+     - 2.44
+     - 0.32
+     - 2.11
    * - RWLB8
      - 2.25
-     - 0.43
-     - 1.82
+     - 0.40
+     - 1.85
    * - WWL8
      - 3.52
-     - 0.38
-     - 3.14
+     - 0.36
+     - 3.16
    * - HOLD (``xrx_hold``)
      - 0.83
      - 0.36
      - 0.47
 
-Row 8 stands for every row. Over the 16 rows RWL ranges from 2.315 to 2.322 fF, RWLB from 2.251 to
-2.252 fF and WWL from 3.521 to 3.524 fF. Of a row's WWL figure, 1.34 fF is coupling to its RWL and
+Row 8 stands for every row. Over the 16 rows RWL ranges from 2.432 to 2.439 fF, RWLB from 2.246 to
+2.248 fF and WWL from 3.521 to 3.523 fF. Of a row's WWL figure, 1.34 fF is coupling to its RWL and
 1.34 fF to its RWLB, the neighbouring metal2 tracks. The largest part of HOLD's figure to other
-signals is 0.23 fF to RXO, the holder's own input. The whole column carries 152.92 fF of wire
-capacitance (``outread_column.wiring_fF`` of the sign-off run above). Of RBL's figure, 11.45 fF
-is to VDDA, most of it to the shield, and 0.31 fF to the column's own WBLB.
+signals is 0.23 fF to RXO, the holder's own input. The whole column carries 147.73 fF of wire
+capacitance (``outread_column.wiring_fF`` of the sign-off run above). Of RBL's figure, 4.69 fF
+is to VSS, 2.36 fF to VDDA and 0.31 fF to the column's own WBLB. WBL, now between the VSS strap
+and WBLB, carries 5.24 fF to VSS and 1.54 fF to WBLB, against 7.94 fF in all before the tracks
+were reordered. It is driven by the write driver, so only the write is slower.
 
 In the macro configuration the column and the three-column leaf are simulated from
 ``build/pex``, which ``make pex`` writes from Magic's extraction with every capacitor scaled by
@@ -228,7 +238,7 @@ Column bench
 
 The ``column`` bench simulates the extracted column alone, writes every row and reads it back in
 both polarities, and prints ``bit_errors``. In the sign-off run above it found no bit error in
-33 bits at tt, ss_cold and ff_hot, and the whole run took 186 s of wall time on two cores.
+33 bits at tt, ss_cold and ff_hot, and the whole run took 201 s of wall time on two cores.
 
 The 33 bits are the 16 rows read once in each polarity and one read of row 0 ahead of the first
 read of a 1, which is scored like the others.

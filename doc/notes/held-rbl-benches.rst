@@ -5,7 +5,7 @@ RBL is never precharged. The selected cell's read inverter drives it through the
 gate (RWL on the NMOS, RWLB on the PMOS), and between reads the weak bus holder in
 ``outread_rx`` keeps the level that the receiver last saw. The holder is a weak inverter from
 RXO to the node HOLD, which it drives at all times. Each leg is a long, always-on device at its
-rail (MHPL, PMOS 0.15/1 um with its gate at VSS, and MHNL, NMOS 0.15/5 um with its gate at VDD)
+rail (MHPL, PMOS 0.15/1 um with its gate at VSS, and MHNL, NMOS 0.15/8 um with its gate at VDD)
 in series with a minimum device gated by RXO (MHP and MHN, 0.15/0.13 um) whose drain is HOLD. A
 minimum transmission gate (MTN with its gate on ENRB, MTP with its gate on ENR, both
 0.15/0.13 um) joins HOLD to RBL only while ENR is low. During a read RBL therefore sees the two
