@@ -67,7 +67,7 @@ Leakage and the held-RBL rows are met.
      - 370.7, 1517, 373.6
      - 3 min
 
-The read is much slower than the 55 ps that was expected. Both edges lost about 0.31 ns at
+The read is much slower than the 55 ps estimated before the change. Both edges lost about 0.31 ns at
 ss_cold, because the read inverter and the pass gate lost 40 to 50 % of their drive while the
 drawn RBL became only about 30 % lighter. The read window slack at ss_cold is 152.1 ps against
 its 250 ps row, and 188.4 ps at ss, 1.08 V, 105 C.
@@ -106,6 +106,12 @@ project whose cell schematic and read chains kept the earlier sizes, with the re
 and the 0.15/8 um holder NMOS. For comparison, the shielded layout with the old read port gave
 262.1 ps at ss_cold, so the reordered tracks gave back about 209 ps and the resize took about
 319 ps.
+
+The margin model sees the same loss. At ss_cold (``signoff sim signoff/outread.toml model
+--corner ss_cold --samples 0``) its access is 2.833 ns against the transistors' 2.498 ns, 13.39 %
+apart (row limit 15 %), its read window margin is below zero at the nominal supply, and its Vmin
+rises to 1.102 V, set by the read, against the 0.9 V stretch row (0.660 V before). Its fight
+ratio at mean minus 3 sigma is 6.02.
 
 No fix is drawn yet. The leakage row has 0.049 uA of room at mean plus 3 sigma, which a partial
 return of the read port's width could spend, and the read window slack stays on the pending list
