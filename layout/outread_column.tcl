@@ -92,7 +92,7 @@ proc tie {diff cut x y {width 0.45}} {
 
 set height 2.6
 set left -0.26
-set right 5.60
+set right 5.75
 
 # contact columns of the storage chain (n) and the read chain (r), gate columns (c)
 set n0 0.0
@@ -105,11 +105,11 @@ set n3 2.45
 set c4 2.735
 set n4 3.02
 set r0 3.73
-set c5 4.045
-set r1 4.36
-set c6 4.675
-set r2 4.99
-set xwl 5.395
+set c5 4.095
+set r1 4.46
+set c6 4.80
+set r2 5.14
+set xwl 5.545
 
 # wordline tracks on metal2, and the two metal1 tracks of the cross-coupled pair
 set y_rwl 1.06
@@ -131,9 +131,9 @@ chain ndiff ndc 0.4 1 [list [list contact $n0] [list gate $c1 0.2 0.13] [list co
 chain pdiff pdc 2.2 -1 [list [list contact $n1] [list gate $c2 0.15 0.5] [list contact $n2] \
     [list gate $c3 0.15 0.5] [list contact $n3]]
 chain ndiff ndc 0.4 1 [list [list contact $r0] [list gate $c5 0.2 0.13] [list contact $r1] \
-    [list gate $c6 0.2 0.13] [list contact $r2]]
-chain pdiff pdc 2.2 -1 [list [list contact $r0] [list gate $c5 0.4 0.25] [list contact $r1] \
-    [list gate $c6 0.3 0.25] [list contact $r2]]
+    [list gate $c6 0.3 0.13] [list contact $r2]]
+chain pdiff pdc 2.2 -1 [list [list contact $r0] [list gate $c5 0.6 0.35] [list contact $r1] \
+    [list gate $c6 0.45 0.3] [list contact $r2]]
 
 # storage gates run from the n strip to the p strip
 foreach x [list $c2 $c3] {
@@ -141,7 +141,7 @@ foreach x [list $c2 $c3] {
     rect poly [expr {$x - 0.25}] 1.15 [expr {$x + 0.25}] 2.05
 }
 rect poly [expr {$c5 - 0.065}] 0.75 [expr {$c5 + 0.065}] 1.3
-rect poly [expr {$c5 - 0.125}] 1.15 [expr {$c5 + 0.125}] 1.65
+rect poly [expr {$c5 - 0.175}] 1.15 [expr {$c5 + 0.175}] 1.65
 
 # cross-coupling: QB to both inverter gates of QB, Q to the other
 gate_tap $c2 $y_qb 0
@@ -166,8 +166,8 @@ foreach x [list $x_wwl1 $x_wwl2] {
 # read wordline taps right of RBL: RWL leaves the n gate upwards, RWLB the p gate downwards
 rect poly [expr {$c6 - 0.065}] 0.75 [expr {$c6 + 0.065}] 1.125
 rect poly [expr {$c6 - 0.065}] 0.995 $xwl 1.125
-rect poly [expr {$c6 - 0.125}] 1.53 [expr {$c6 + 0.125}] 1.75
-rect poly [expr {$c6 - 0.125}] 1.53 $xwl 1.66
+rect poly [expr {$c6 - 0.15}] 1.53 [expr {$c6 + 0.15}] 1.75
+rect poly [expr {$c6 - 0.15}] 1.53 $xwl 1.66
 rect poly [expr {$xwl - 0.15}] 1.53 [expr {$xwl + 0.15}] $y_rwlb
 gate_tap $xwl $y_rwl
 gate_tap $xwl $y_rwlb
@@ -281,7 +281,7 @@ set y_vss [expr {$mhnl_top - $mhnl_length - 0.22}]
 chain ndiff ndc $bottom_n -1 [list [list contact $k0] [list gate $g1 0.15 0.13] [list contact $k1]]
 chain ndiff ndc $bottom_n -1 [list [list contact $k1] [list gate $g2 0.9 0.13] [list contact $k2]]
 chain pdiff pdc $top_p 1 [list [list contact $k0] [list gate $g1 0.3 0.13] [list contact $k1] \
-    [list gate $g2 0.3 0.13] [list contact $k2]]
+    [list gate $g2 0.45 0.13] [list contact $k2]]
 chain pdiff pdc $top_p 1 [list [list contact $k3] [list gate $g3 0.15 1.0] [list joint $x_hp] \
     [list gate $g4 0.15 0.13] [list contact $k4] [list gate $g5 0.15 0.13] [list contact $k5]]
 chain ndiff ndc $bottom_n -1 [list [list contact $k5] [list gate $g6 0.15 0.13] [list contact $k6]]

@@ -51,8 +51,8 @@ C {lab_pin.sym} -60 30 0 0 {name=l21 lab=WBLB}
 C {lab_pin.sym} -100 60 0 0 {name=l22 lab=WWL}
 C {lab_pin.sym} -60 90 0 0 {name=l23 lab=QB}
 C {lab_pin.sym} -60 60 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MRP l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {rising read edge; l=0.25u leaks 5 times less than minimum length, and 0.4 um leaks 0.79 nA against 1.02 nA at 0.6 um at ff_hot} 260 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -220 0 0 {name=MRP l=0.35u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rising read edge; 0.6/0.35 carries the extracted RBL inside the ss_cold read window, and its length keeps the leakage below the 0.4/0.25 that missed it} 260 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -250 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} 200 -220 0 0 {name=l26 lab=QB}
 C {lab_pin.sym} 240 -190 0 0 {name=l27 lab=RD}
@@ -63,14 +63,14 @@ C {lab_pin.sym} 240 -150 0 0 {name=l29 lab=RD}
 C {lab_pin.sym} 200 -120 0 0 {name=l30 lab=QB}
 C {lab_pin.sym} 240 -90 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 240 -120 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MTN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {passes the low level and starts the rising edge; 0.2 um like MRN, which it follows in series} 260 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=MTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {passes both edges in parallel with MTP; 0.3 um so the falling read keeps pace with the wider MRP, off (RWL low) in standby} 260 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 30 0 0 {name=l33 lab=RD}
 C {lab_pin.sym} 200 60 0 0 {name=l34 lab=RWL}
 C {lab_pin.sym} 240 90 0 0 {name=l35 lab=RBL}
 C {lab_pin.sym} 240 60 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MTP l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {passes the high level; 0.3/0.25 leaks 0.68 nA into a held RBL against 1.21 nA at 0.45/0.2, ff_hot} 260 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 160 0 0 {name=MTP l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {passes the high level; 0.45 um follows MRP, and 0.3 um of length holds its leakage into a held RBL near that of 0.3/0.25} 260 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 130 0 0 {name=l37 lab=RD}
 C {lab_pin.sym} 200 160 0 0 {name=l38 lab=RWLB}
 C {lab_pin.sym} 240 190 0 0 {name=l39 lab=RBL}

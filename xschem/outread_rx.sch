@@ -10,8 +10,8 @@ C {ipin.sym} -600 -370 0 0 {name=p2 lab=ENR}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=RXO}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -220 0 0 {name=MRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {threshold near 0.4 vdd, towards the slower rising read} -340 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -220 0 0 {name=MRP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {threshold near 0.45 vdd: 0.45 um meets the rising read, the slower edge of the extracted RBL, earlier} -340 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} -360 -250 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -220 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} -360 -190 0 0 {name=l3 lab=RXO}
