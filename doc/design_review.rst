@@ -263,3 +263,153 @@ The reviewer found no fault in the release order (the gate opens 340 ps or more 
 rises), in ENR coupling onto a held RBL (at most 7.7 mV), in the hold against 16 leaking cells,
 or in power-up with RBL at either rail. It did not run mismatch on the leakage and access
 benches, the tt and ff_hot corners, a power-up with ENR high, or the extracted layout.
+
+Review of the drawn column, the model and the self-test
+-------------------------------------------------------
+
+The landed design with its drawn column, model, March controller and datasheet was read file by
+file, with short runs beside it: a Magic extraction of two drawn columns abutted at their pitch,
+the model's periphery deck at tt down to 0.6 V, twelve single-line slips planted in copies of the
+model, a March controller that ignores its last two elements, a Q driven unknown in the cocotb
+bench, the controller timed in OpenSTA on the slow library, and six mismatch samples of the
+standby bench at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The model's Vmin counted only the cell's static margins. At tt the periphery's deck gave
+       CLK to ENR 6.44 ns at 0.7 V and no ENR at 0.6 V, while Vmin was published as 0.512 V.
+     - serious
+     - A bit fails at a supply where its read does not settle inside the ENR window at 200 MHz,
+       or where the held RBL loses to leakage. The periphery is characterised at each supply of
+       the sweep, and a Vmin at the bottom of the sweep is printed as a bound.
+     - the ``model`` bench and its rows at five corners, ``make model``
+   * - W2
+     - Ten of twelve single-line slips in the model's access assembly passed every test.
+     - serious
+     - Known-answer tests on small hand-made tables for each term, edge and sign, the worst edge
+       taken in both orders, and ``statistics.run()`` with a stubbed bench.
+     - ``tests/test_model_answers.py``. The twelve slips, planted again one at a time in copies
+       of the model, each failed at least one test.
+   * - W3
+     - The receiver and latch delays did not follow the RBL load, and the 3x and 4x points were
+       never compared with transistors.
+     - moderate
+     - The delays are looked up at the loaded RBL slope, and ``make model`` compares a 4x load
+       with the transistors.
+     - ``make model``
+   * - W4
+     - RBL ran 0.72 um from the next column's WBL: 3.23 fF between two abutted columns.
+     - moderate
+     - The metal3 tracks were reordered, so RBL faces the next column's VSS track on the cell
+       edge. A bench ``neighbour`` on three abutted extracted columns holds the middle RBL at 1
+       and at 0 while the neighbours write.
+     - ``neighbour`` rows at every corner (kick at most 50 mV, no flip)
+   * - W5
+     - The slice's ENR, LE and LEB loads for the 15 undrawn columns lacked their wire and the
+       coupling to ENRB.
+     - moderate
+     - ``outread/parasitics.py`` reads the loads from the extracted column, coupling to ENRB
+       counted twice, and ``spice/gen_netlists.py`` writes them into the generated control
+       netlist.
+     - ``access``, ``tests/test_parasitics.py``
+   * - W6
+     - The extracted capacitors stayed nominal at the cap corners.
+     - minor
+     - ``make pex`` writes every extracted capacitor with ``m={cap_cpara}``, and the
+       ``extracted`` key points at that netlist.
+     - ``access`` at ss_cold
+   * - W7
+     - An unknown Q passed the self-test.
+     - moderate
+     - The compare fails unless every bit of Q is a known match.
+     - cocotb tests ``unknown_q_fails`` and ``unknown_bit_fails``
+   * - W8
+     - The flow timed Q with a 2.5 ns input delay while the bench delayed Q by 4.0 ns.
+     - moderate
+     - Q is captured in a register one clock after the read and compared a clock later. One Q
+       budget (``q_budget_ns`` and ``q_hold_ns`` in ``flow/constraint.sdc``) is read by both
+       the flow and the cocotb bench, which drives Q unknown between them.
+     - ``flow`` (setup slack at the slow corner), ``bist``
+   * - W9
+     - The background held neighbouring columns equal, so a wired-AND bridge between two outputs
+       passed, and no test needed the last two March elements.
+     - moderate
+     - Background 0x5555 XOR {16{A[0] XOR value}}. Tests with a bridge between Q3 and Q4 and two
+       coupling faults that only ⇓r1w0 and the final r0 catch.
+     - cocotb tests ``bridge_between_outputs``, ``coupling_seen_by_down_r1_w0`` and
+       ``coupling_seen_by_last_r0``, ``tests/test_memory.py``
+   * - W10
+     - One planted circuit fault was caught, and the specification asks for two.
+     - serious
+     - The fault ``strong_pullups`` (storage pull-ups drawn 0.5/0.15 um in place of 0.15/0.5 um)
+       fails the array's standby row with mismatch. The write margin with this fault stayed
+       met, so it is not the row that judges it. The fault ``strong_holder`` now changes the
+       layout with the schematic, so the extraction still matches and the model's fight ratio
+       fails on its own figure. ``weak_access`` stays a listed miss.
+     - ``[[fault]]`` entries in ``signoff/outread.toml``
+   * - W11
+     - ``make typical`` failed on a fresh clone without the drawn column, ``make bist`` exited 0
+       on failures, and antenna violations were printed but not judged.
+     - serious
+     - ``typical``, ``corners``, ``mc`` and ``check`` depend on ``layout``; ``make bist`` exits 1
+       on a failed test; the row ``logic_antennas`` judges the flow's antenna count.
+     - the clean-clone CI run
+   * - W12
+     - The array's standby at ff_hot was 0.902 uA nominal and 0.980 uA mean over six mismatch
+       samples, with one array over 1.0 uA.
+     - serious
+     - The cell's leakage split was measured (``doc/notes/standby-leakage-split.rst``) and the
+       read port resized (``doc/notes/read-port-resize.rst``). The bench ``leakage`` gives the
+       array's standby at mean plus 3 sigma from each cell device's leakage and mismatch.
+     - row ``standby_current_mismatch`` at ff_hot, and the 30-sample run of ``make mc``
+
+Review of the read-port change
+------------------------------
+
+The narrowed read port missed the read window (``doc/notes/read-port-resize.rst``). A clocked
+read inverter, with RWL and RWLB gating the inverter's own stack in place of the transmission
+gate, was drawn in a scratch copy and read by one reviewer given the specification and the plan.
+The figures below are from ``access`` on the extracted column of that copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The specification has the read inverter drive RBL through a transmission gate. The
+       clocked inverter is another cell.
+     - serious
+     - The change was rejected. The transmission gate stays, and the read port and the read
+       path around it were resized instead.
+     - ``lvs`` against the cell schematic
+   * - C2
+     - The clocked inverter left 472.7 ps of window slack at ss, 1.08 V, 105 C, against
+       500.1 ps for the transmission-gate port before it was narrowed.
+     - moderate
+     - As C1. The resized transmission-gate port leaves 408.0 ps there and 422.1 ps at ss_cold.
+     - ``read_window_slack``
+   * - C3
+     - The read starts only when both RWL and RWLB have switched, so it slips by their whole
+       skew, about 49 ps.
+     - minor
+     - As C1.
+     - ``skew``
+   * - C4
+     - The 0.6 um MTP that the clocked inverter needs runs into the RWLB poly (Gat.c and Gat.f,
+       and an LVS short).
+     - minor
+     - As C1. The drawn port keeps its gates on their own poly.
+     - ``drc``, ``lvs``

@@ -417,8 +417,9 @@ square m2 $x_vss $y_vss 0.5 0.29
 via2 $x_vss $y_vss
 rect m3 [expr {$x_vss - 0.1}] [expr {$y_vss - 0.15}] [expr {$x_vss + 0.1}] 0
 
-# periphery well and ties; the n stack's strip keeps 0.31 um (NW.d) from the next column's well
-rect nwell $left [expr {$bottom_p - 1.55}] [expr {$k5 + 0.46}] [expr {$bottom_n - 1.5}]
+# periphery well and ties; the well encloses the receiver PMOS by 0.31 um (NW.c), and the n
+# stack's strip keeps 0.31 um (NW.d) from the next column's well
+rect nwell $left [expr {$bottom_p - 1.55}] [expr {$k5 + 0.46}] [expr {$bottom_n - 1.44}]
 tie nsd nsc 3.6 [expr {$y_vdd - 0.8}]
 rect m1 3.52 [expr {$y_vdd - 0.93}] 3.68 $y_vdd
 tie psd psc 3.5 $y_vss 0.65
