@@ -23,13 +23,13 @@ C {lab_pin.sym} -60 -150 0 0 {name=l5 lab=VDDA}
 C {lab_pin.sym} -100 -120 0 0 {name=l6 lab=WWL}
 C {lab_pin.sym} -60 -90 0 0 {name=l7 lab=VDDA}
 C {lab_pin.sym} -60 -120 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -120 0 0 {name=MTN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -120 0 0 {name=MTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as the cell's MTN} 260 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -150 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 200 -120 0 0 {name=l10 lab=RWL}
 C {lab_pin.sym} 240 -90 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 240 -120 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MTP l=0.2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MTP l=0.3u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as the cell's MTP} 260 -30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -30 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} 200 0 0 0 {name=l14 lab=RWLB}
