@@ -10,25 +10,28 @@ along it, and y = 0 at the centre of row 0's VSS rail.
 Array
 -----
 
-Each cell is 5.86 um wide (x from -0.26 to 5.60) and 2.6 um tall. Row r occupies y from 2.6 r
+Each cell is 6.01 um wide (x from -0.26 to 5.75) and 2.6 um tall. Row r occupies y from 2.6 r
 to 2.6 (r + 1). The odd rows are mirrored about the horizontal axis, so every VSS and VDDA rail
 (metal1, 0.3 um wide) lies on a row boundary and is shared by the two rows beside it, as are
 the substrate tie under each VSS rail and the n-well tie under each VDDA rail. The bitlines and
 the supply straps run along the column on metal3, and the wordlines cross each cell on metal2,
-0.2 um wide at 0.41 um pitch, over the full 5.86 um.
+0.2 um wide at 0.41 um pitch, over the full 6.01 um.
 
 The VSS strap runs on the cell edge, so that the metal3 track beside RBL across the edge is the
 next column's VSS and RBL never runs beside a write bitline. WBL leaves its access contact at
 x = 0 through a via1 at x = 0.2 and a metal2 jog at y = 0.45 to 0.65 to its strap at x = 1.51.
-In every row a metal1 stub, 0.16 um wide at x = 5.445, runs from the VSS rail up to y = 0.71
+In every row a metal1 stub, 0.16 um wide at x = 5.595, runs from the VSS rail up to y = 0.71
 between RBL's landing and the next column's WBL landing. The reason and the coupling it removes
 are in ``rbl-neighbour-coupling.rst``.
 
-The read port sits right of the storage chain: the read inverter (MRN 0.2/0.13, MRP 0.4/0.25)
-on contacts at x = 3.73 and 4.36 and the pass gate (MTN 0.2/0.13, MTP 0.3/0.25) on contacts at
-4.36 and 4.99, with their gates at x = 4.045 and 4.675. Each contact keeps 0.11 um (Cnt.f) from
-the 0.25 um PMOS gates beside it. RWL and RWLB reach the pass gate through poly from contacts at
-x = 5.395, 0.18 um of metal1 clear of the RBL strap.
+The read port sits right of the storage chain: the read inverter (MRN 0.2/0.13, MRP 0.6/0.35)
+on contacts at x = 3.73 and 4.46 and the pass gate (MTN 0.3/0.13, MTP 0.45/0.3) on contacts at
+4.46 and 5.14, with their gates at x = 4.095 and 4.80. Each contact keeps 0.11 um (Cnt.f) from
+the 0.35 um and 0.3 um PMOS gates beside it. RWL and RWLB reach the pass gate through poly from
+contacts at x = 5.545, 0.18 um of metal1 clear of RBL's metal1 strap. The storage pair (PMOS
+0.15/0.5, NMOS 0.2/0.13) and the write accesses (0.2/0.13) are as first drawn. The read port's
+earlier sizes, and the longer read gates that widened the pitch from 5.86 um by 0.15 um, are in
+``read-port-resize.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -38,10 +41,10 @@ x = 5.395, 0.18 um of metal1 clear of the RBL strap.
      - position
    * - VSS, WBL, WBLB, VDDA, RBL
      - metal3, 0.2 um wide
-     - x = 0, 1.51, 3.02, 3.73, 4.99
+     - x = 0, 1.51, 3.02, 3.73, 5.14
    * - VSS stub between the landings
      - metal1, 0.16 um wide
-     - x = 5.445, y = 0 to 0.71 from each VSS rail
+     - x = 5.595, y = 0 to 0.71 from each VSS rail
    * - RWL, WWL, RWLB of an even row r
      - metal2, 0.2 um wide
      - y = 2.6 r + 1.06, + 1.47, + 1.88
@@ -68,7 +71,7 @@ bus holder.
      - 0.3/0.13, 0.15/0.13
      - x = 0.545
    * - MRP, MRN (RBL inverter)
-     - 0.3/0.13, 0.9/0.13
+     - 0.45/0.13, 0.9/0.13
      - x = 1.115
    * - MHPL, MHP, MTP (receiver's p row)
      - 0.15/1, 0.15/0.13, 0.15/0.13
@@ -86,14 +89,16 @@ x = 3.66, and through MTP to the RBL contact at x = 4.23. MHNL's 8 um gate canno
 the column, so MHN and MHNL sit on one strip of n diffusion, 0.15 um wide, along the right edge.
 The strip leaves the HOLD contact at (4.80, -0.55), which MTN shares, and ends at a source
 contact on the driver's VSS rail, which lies 3 um below the driver's n devices because of it.
-HN is the stretch of strip between the two gates and has no contact. The foot's n-well ends at x = 4.69, and the strip keeps 0.31 um (NW.d) from the n-well
-of a column abutted on its right.
+HN is the stretch of strip between the two gates and has no contact. The foot's n-well spans
+x from -0.26 to 4.69 and y from -4.95 to -1.84, where it encloses the receiver's 0.45 um PMOS by
+0.31 um (NW.c). The strip keeps 0.46 um from the n-well of a column abutted on its right, which
+starts at x = 5.75 (NW.d asks for 0.31 um).
 
 The two long devices are always on. MHNL's gate has a poly contact under the VDD rail at
 x = 4.92, and MHPL's gate continues on poly down to a contact on the bottom VSS rail at
 x = 2.83.
 
-RBL comes down from the array on metal3, jogs from x = 4.99 to 4.23 and drops through via stacks
+RBL comes down from the array on metal3, jogs from x = 5.14 to 4.23 and drops through via stacks
 onto the RBL contacts of MTN and MTP. Metal1 takes it from the n contact to the RBL inverter's
 gate. HOLD runs on metal1 from the n contact to x = 5.33, down the right edge to y = -1.9 and
 back to the p contact. RXO runs on metal2 at y = -1.9 from the RBL inverter's drains past the
@@ -143,7 +148,7 @@ Size
    * - dimension
      - value
    * - width, the pitch across (cell edge to cell edge)
-     - 5.86 um
+     - 6.01 um
    * - row pitch along the column
      - 2.6 um
    * - array, 16 rows
@@ -153,18 +158,21 @@ Size
    * - height between the outer rail edges (y from -9.77 to 41.75)
      - 51.52 um
    * - bounding box, with the pSD of the two end ties (y from -9.80 to 41.78)
-     - 5.86 by 51.58 um
+     - 6.01 by 51.58 um
    * - area
-     - 302.26 um²
+     - 310.00 um²
+   * - three-column leaf, bounding box and area
+     - 18.03 by 51.58 um, 929.99 um²
 
-The foot grew by 3 um with the holder's 0.15/8 um NMOS. The area is the figure
-``outread_column.area_um2`` of ``signoff run signoff/outread_column.toml -j 2``, run on the GDS
-of ``make netlist generated layout pex``. The same run found no violation in
-the kit's KLayout decks on the column and on the three-column leaf, matched both to their
-schematics in LVS (176 devices and 54 ports for the column, with the ten devices of
-``outread_rx``, and 528 devices and 60 ports for the leaf), and caught the planted
-``swapped_rwl`` fault. The project's rule script (``python -m outread.rules``, run by ``make
-layout`` on both GDS files) reports no violation.
+The foot grew by 3 um with the holder's 0.15/8 um NMOS, and the pitch by 0.15 um with the
+longer gates of the read port. The areas are the figures ``outread_column.area_um2`` (309.9958)
+and ``outread_three_columns.area_um2`` of ``signoff run signoff/outread_column.toml``, run on the
+GDS of ``make netlist layout pex`` of the drawing described here, which ended in SIGNOFF PASS.
+The same run found no violation in the kit's KLayout decks on the column and on the
+three-column leaf, matched both to their schematics in LVS (176 devices and 54 ports for the
+column, with the ten devices of ``outread_rx``, and 528 devices and 60 ports for the leaf), and
+caught the planted ``swapped_rwl`` fault. The project's rule script (``python3 -m
+outread.rules``, run by ``make layout`` on both GDS files) reports no violation.
 
 Three columns abutted at the pitch in the same orientation form the leaf
 ``outread_three_columns``, drawn by the same script into
@@ -176,12 +184,14 @@ every shared edge is checked, and the ``neighbour`` bench simulates its extracti
 Capacitance
 -----------
 
-The figures come from the extracted layout, the netlist that the pex check of the sign-off run
-above wrote (``netlists/outread_column.spice`` in the run's folder). Magic extracts wire
-capacitance only (metal and poly), and gate and junction capacitance come from the device
-models. A net's figure is the sum of every capacitor in that netlist with the net on either
-terminal, whatever the other terminal is (VSS, which is also the substrate, VDD, VDDA or another
-signal). A coupling between two of the nets below is therefore counted in both.
+Every figure here is of the extracted layout as drawn now, from the netlists that the pex check
+of the sign-off run above wrote (``netlists/outread_column.spice`` and
+``netlists/outread_three_columns.spice`` in the run's folder, the same capacitors as
+``build/extracted`` after ``make pex``). Magic extracts wire capacitance only (metal and poly),
+and gate and junction capacitance come from the device models. A net's figure is the sum of
+every capacitor in that netlist with the net on either terminal, whatever the other terminal is
+(VSS, which is also the substrate, VDD, VDDA or another signal). A coupling between two of the
+nets below is therefore counted in both. The figures are nominal, before the cap corner factor.
 
 .. list-table::
    :header-rows: 1
@@ -191,42 +201,87 @@ signal). A coupling between two of the nets below is therefore counted in both.
      - to VSS, VDD and VDDA (fF)
      - to other signals (fF)
    * - RBL
-     - 15.61
-     - 7.24
-     - 8.37
+     - 15.27
+     - 7.05
+     - 8.22
    * - WBL
      - 14.40
      - 5.71
      - 8.69
    * - WBLB
-     - 11.22
-     - 5.75
-     - 5.47
+     - 11.21
+     - 5.76
+     - 5.46
    * - RWL8
-     - 2.44
+     - 2.47
      - 0.32
-     - 2.11
+     - 2.15
    * - RWLB8
-     - 2.25
+     - 2.29
      - 0.40
-     - 1.85
+     - 1.89
    * - WWL8
-     - 3.52
-     - 0.36
-     - 3.16
+     - 3.59
+     - 0.37
+     - 3.23
    * - HOLD (``xrx_hold``)
      - 0.83
      - 0.36
      - 0.47
 
-Row 8 stands for every row. Over the 16 rows RWL ranges from 2.432 to 2.439 fF, RWLB from 2.246 to
-2.248 fF and WWL from 3.521 to 3.523 fF. Of a row's WWL figure, 1.34 fF is coupling to its RWL and
-1.34 fF to its RWLB, the neighbouring metal2 tracks. The largest part of HOLD's figure to other
-signals is 0.23 fF to RXO, the holder's own input. The whole column carries 147.73 fF of wire
-capacitance (``outread_column.wiring_fF`` of the sign-off run above). Of RBL's figure, 4.69 fF
-is to VSS, 2.36 fF to VDDA and 0.31 fF to the column's own WBLB. WBL, now between the VSS strap
-and WBLB, carries 5.24 fF to VSS and 1.54 fF to WBLB, against 7.94 fF in all before the tracks
-were reordered. It is driven by the write driver, so only the write is slower.
+Row 8 stands for every row. Over the 16 rows RWL ranges from 2.467 to 2.475 fF, RWLB from 2.291 to
+2.294 fF and WWL from 3.593 to 3.595 fF. Of a row's WWL figure, 1.38 fF is coupling to its RWL and
+1.38 fF to its RWLB, the neighbouring metal2 tracks. The largest part of HOLD's figure to other
+signals is 0.23 fF to RXO, the holder's own input. The whole column carries 148.46 fF of wire
+capacitance (``outread_column.wiring_fF`` of the sign-off run above), and the three-column leaf
+446.48 fF.
+
+RBL is split below for the column alone and for the middle column of the three-column leaf,
+where both neighbours are drawn. The left column's write bitlines lie a whole cell away from
+the middle RBL, and the next column's VSS strap stands between RBL and the next column's WBL on
+metal3 (``rbl-neighbour-coupling.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - RBL to
+     - column alone (fF)
+     - middle of three columns (fF)
+   * - VSS
+     - 4.70
+     - 5.47
+   * - VDDA
+     - 2.14
+     - 2.23
+   * - VDD
+     - 0.20
+     - 0.20
+   * - its own WBLB
+     - 0.29
+     - 0.29
+   * - the next column's WBL
+     -
+     - 0.21
+   * - the next column's WBLB
+     -
+     - 0.06
+   * - the left column's WBL and WBLB
+     -
+     - below 0.001
+   * - the 48 wordlines
+     - 5.25
+     - 5.53
+   * - the cells' read nodes and the receiver's own nodes
+     - 2.68
+     - 2.89
+   * - total
+     - 15.27
+     - 16.89
+
+WBL, between the VSS strap and WBLB since the tracks were reordered, carries 5.24 fF to VSS and
+1.54 fF to WBLB, against 7.94 fF in all before the reordering. In the middle of the leaf it
+carries 15.40 fF, 5.96 fF of it to VSS. It is driven by the write driver, so only the write is
+slower.
 
 In the macro configuration the column and the three-column leaf are simulated from
 ``build/pex``, which ``make pex`` writes from Magic's extraction with every capacitor scaled by
@@ -238,7 +293,7 @@ Column bench
 
 The ``column`` bench simulates the extracted column alone, writes every row and reads it back in
 both polarities, and prints ``bit_errors``. In the sign-off run above it found no bit error in
-33 bits at tt, ss_cold and ff_hot, and the whole run took 201 s of wall time on two cores.
+33 bits at tt, ss_cold and ff_hot, and the whole run took 117 s of wall time on 8 cores.
 
 The 33 bits are the 16 rows read once in each polarity and one read of row 0 ahead of the first
 read of a 1, which is scored like the others.
