@@ -118,10 +118,13 @@ means that every failing item is on the pending list `signoff/pending`.
 | `make corners` | the function and walk benches at the five corners, and at ss, 1.08 V, 105 C |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges (`doc/crossings.rst`) |
 | `make mc` | the write-margin, hold-SNM, fight and rblleak benches with 300 mismatch samples, and the macro's standby bench with 30 (`benches/mc.toml`), each into `build/mc/BENCH` |
+| `make test` | the project's tests (pytest) |
 | `make check` | the tests, the generated-file checks and `signoff run` on the macro |
+| `make setup` | installs the Python packages of `requirements.txt` |
 | `make netlist` | the leaf schematics to `build/netlist/` |
+| `make generated` | after `make setup` and `make pex`, checks the committed netlists against `spice/gen_netlists.py` on that extraction and the stimulus files against `python3 -m outread.patterns` |
 | `make layout` | draws the column with Magic into `build/gds/outread_column.gds`, and three abutted columns into `build/gds/outread_three_columns.gds`, and measures LU.b and the wide-metal spacings on both (`python3 -m outread.rules`) |
-| `make pex` | Magic's extraction of both drawn cells, its capacitors scaled to the corner's cap setting, into `build/pex/` |
+| `make pex` | Magic's extraction of both drawn cells into `build/extracted/`, and the same netlists with every capacitor scaled by the kit's cap corner factor (`cap_cpara`) into `build/pex/`, which the benches and `spice/gen_netlists.py` read |
 | `make extract` | extracts the drawn column and runs its `column` bench at tt |
 | `make model` | sweeps the model's access at tt against supply and RBL load, and checks it against the transistors at twice the RBL load and at 1.0 V (`build/model/`) |
 | `make bist` | the March C- self-test controller's cocotb bench in Icarus, against the model's memory |
@@ -131,7 +134,8 @@ means that every failing item is on the pending list `signoff/pending`.
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test`, builds the
 netlists and the layout, checks the generated files and runs `signoff run` on both
 configurations, `signoff/outread.toml` (the macro) and `signoff/outread_column.toml` (the drawn
-column: DRC, LVS, extraction, the `column` bench and the layout fault). It prints the pending
+column and the three-column leaf: DRC, LVS, extraction, the `column` bench and the layout
+fault). It prints the pending
 list and its own wall time. The layout tools Magic, Netgen and KLayout must be on the machine.
 
 ## Ports and timing
@@ -192,23 +196,56 @@ from a kit flip-flop on CLK rising, which is the hold case.
 | wordline load of 15 cells (kit devices with m of 15) | xschem | `xschem/outread_wlload.sch` |
 | ENR load of 15 receivers and output latches | xschem | `xschem/outread_enrload.sch` |
 | column layout (16 cells, receiver, write driver) | Magic Tcl | `layout/outread_column.tcl` |
+| three-column leaf (three columns abutted at the pitch) | Magic Tcl, the same script | `layout/outread_column.tcl` |
 | row decoder | SPICE | `spice/outread_rowdec.spice` |
-| control | SPICE, with PDK standard cells for the clock buffer and the enable gates | `spice/outread_ctrl.spice` |
-| column, slice, macro | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_column.spice`, `spice/outread_slice.spice`, `spice/outread_macro.spice` |
+| control, with PDK standard cells for the clock buffer and the enable gates, and the extracted wire loads of LE, LEB and the replica row | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_ctrl.spice` |
+| column, three-column leaf, slice, macro | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_column.spice`, `spice/outread_three_columns.spice`, `spice/outread_slice.spice`, `spice/outread_macro.spice` |
+| parasitics reader: the extracted capacitance of a net for `gen_netlists.py`, and `build/pex` at the cap corner | Python | `outread/parasitics.py` |
 
-The column is drawn at a pitch of 5.86 um and 2.6 um a row, and every bench simulates its
-extraction (capacitance, `signoff/outread.toml` names its layout). The extraction carries the
-column's own bitline and wordline wires: 15.2 fF on RBL, 7.9 fF on WBL and 11.2 fF on WBLB, and
-3.52 fF of WWL, 2.27 fF of RWL and 2.22 fF of RWLB a row. The column's schematic carries no wire
-load. The slice holds the control block, the row decoder, the far-end column (bit 15) with its
-output latch, the wordline load of the other 15 columns on every row (`outread_wlload`, with the
+The cell's devices are drawn at the sizes of its schematic:
+
+| devices | W/L (um) | function |
+|---|---|---|
+| MPU1, MPU2 | 0.15/0.5 | storage pull-ups, on VDDA |
+| MPD1, MPD2 | 0.2/0.13 | storage pull-downs |
+| MA1, MA2 | 0.2/0.13 | write accesses on WWL, to WBL and WBLB |
+| MRP, MRN | 0.6/0.35, 0.2/0.13 | read inverter, gates on QB |
+| MTP, MTN | 0.45/0.3, 0.3/0.13 | transmission gate to RBL, on RWLB and RWL |
+
+The receiver's RBL inverter is MRP 0.45/0.13 and MRN 0.9/0.13. Its bus holder has the
+always-on MHPL 0.15/1 and MHNL 0.15/8 at the rails behind minimum devices gated by RXO. The read
+port's sizes, and those of the receiver PMOS and the read side of the row driver, were set by
+the read window at ss_cold against the array's standby current
+(`doc/notes/read-port-resize.rst`).
+
+The column is drawn at a pitch of 6.01 um and 2.6 um a row, and covers 310.00 um2 (6.01 um by
+51.58 um). Its metal3 tracks run VSS on the cell edge, WBL, WBLB, VDDA and RBL, so RBL faces the
+next column's VSS strap and no write bitline (`doc/notes/rbl-neighbour-coupling.rst`). Three
+columns abutted at the pitch form the leaf `outread_three_columns` (929.99 um2), on which DRC
+and LVS check the shared edges and the `neighbour` bench runs. Every bench simulates the
+extraction (capacitance, `signoff/outread.toml` names the layouts), with each capacitor scaled
+by the kit's cap corner factor. The extraction carries the column's own bitline and wordline
+wires: 15.27 fF on RBL, 14.40 fF on WBL and 11.21 fF on WBLB, and 3.59 fF of WWL, 2.47 fF of
+RWL and 2.29 fF of RWLB a row. Of RBL's figure, 4.70 fF is to VSS, 2.14 fF to VDDA and 0.29 fF
+to its own WBLB. In the middle of the three-column leaf RBL carries 16.89 fF, of which 0.21 fF is
+to the next column's WBL and 0.06 fF to its WBLB. These capacitances are nominal figures of the
+extracted layout, and they and the areas come from `signoff run signoff/outread_column.toml` on
+this drawing (SIGNOFF PASS). Their full split is in `doc/notes/column-layout.rst`. The column's
+schematic carries no wire load.
+
+The slice holds the control block, the row decoder, the far-end column (bit 15) with its output
+latch, the wordline load of the other 15 columns on every row (`outread_wlload`, with the
 extracted wordline capacitance of 15 columns as the PDK's `cparasitic`), and the load of the
-other 15 receivers and output latches with the full-width wire on ENR (`outread_enrload`).
+other 15 receivers and output latches with their extracted ENR wire (`outread_enrload`).
+`spice/gen_netlists.py` reads these wire loads, and those of LE, LEB and the replica row of the
+control block, from `build/pex/outread_column.spice` through `outread/parasitics.py`, and
+`make generated` checks the committed netlists against it.
 
 ![column layout](doc/outread_column.png)
 
-The column layout, drawn by `layout/outread_column.tcl` (`doc/plot_layout.py` drew the picture):
-the 16 rows above, with the receiver and the write driver at the foot.
+The column layout, drawn by `layout/outread_column.tcl` (`doc/plot_layout.py` drew the picture
+from `build/gds/outread_column.gds`): the 16 rows above, with the receiver and the write driver at
+the foot. The vertical metal3 tracks are, from left to right, VSS, WBL, WBLB, VDDA and RBL.
 
 ## Verification
 
@@ -234,6 +271,8 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 | rblleak | column: RBL held 1 us against 16 cells storing the opposite value, both polarities | holder_to_leak_ratio, rbl_excursion_mv, rxo_flips |
 | skew | column with its row's load: far row read with RWLB on time, 50 ps late and 50 ps early at the cell's pins | bit_errors, access_change_ps |
 | hold | slice: every input moved a set delay after CLK rising, the delay halved between a pass and a fail; a kit flip-flop's launch delay beside it | t_hold_ps, hold_margin_ps |
+| neighbour | three-column leaf, extracted: the middle column's RBL held at 1 and then at 0 against 16 cells storing the opposite value, while both neighbours write toggling data into one row after another at 200 MHz | rbl_kick_one_mv, rbl_kick_zero_mv, rbl_kick_mv, wbl_toggles, rxo_flips |
+| leakage (command `python3 -m outread.leakage bench`) | cell schematic alone, in every state of the standby bench's checkerboard and its inverse, nominal and with each of the kit's mismatch terms shifted by one sigma either way, summed over the 256 cells | i_array_nominal_ua, i_array_mean_ua, i_array_sigma_ua, i_array_mean_plus_3sigma_ua, i_cells_vdd_nominal_ua, i_cells_total_nominal_ua, i_cells_total_mean_plus_3sigma_ua, split_CLASS_na for each device class; `leakage_split.csv` and `leakage_terms.csv` in the run folder |
 | column (`signoff/outread_column.toml`) | extracted column alone, inputs through kit cells, every row written and read both ways | bit_errors |
 | model (command) | the model's block simulations at the corner, the model, and the access bench on the slice at the same corner (`doc/model.rst`, `doc/margin_model.rst`) | model_access_ns, transistor_access_ns, access_error_pct, vmin_v, margin means and sigmas |
 | bist (command) | cocotb in Icarus: the March C- controller against the model's memory with injected faults, and the reset test | failures |
