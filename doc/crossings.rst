@@ -508,3 +508,56 @@ The project rows at ss, 1.08 V, 105 C (``no_bit_errors_ss_hot``, ``read_access_s
 ``read_window_slack_ss_hot``) give as their reason the other end of the temperature range at
 slow process and low supply, not a slower read. The runs here agree: access is 1.982 ns at ss
 hot against 2.024 ns at ss cold, and the window slack is 585.1 ps against 575.2 ps.
+
+Read path after the read-port resize
+------------------------------------
+
+The read port and the read side of the row driver were resized
+(``doc/notes/read-port-resize.rst``), so the read path was run again at the crossings with
+``signoff sim CONFIG access OPTIONS --samples 0`` on the slice with the extracted column at the
+cap corner, after the wordline loads were brought to the cell's sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_access_ns
+     - window_slack_ps
+     - bit errors
+   * - ss cold
+     - 2.238
+     - 419.4
+     - 0
+   * - ss hot
+     - 2.212
+     - 408.7
+     - 0
+   * - ff low supply
+     - 1.220
+     - 1212.4
+     - 0
+   * - ff cold
+     - 0.783
+     - 1598.1
+     - 0
+   * - sf cold
+     - 1.699
+     - 829.2
+     - 0
+   * - fs cold
+     - 1.652
+     - 899.1
+     - 0
+   * - ff, slow passives
+     - 0.932
+     - 1461.6
+     - 0
+   * - ss, fast passives
+     - 2.064
+     - 568.3
+     - 0
+
+Every crossing meets the access limit of 4.0 ns and the window slack row of 250 ps. The slack
+is now lower at ss hot than at ss cold. The holder to leakage ratio at ff low supply
+(``rblleak``, no mismatch) is 276.9, and the fight ratio's mismatch row at fs cold is 6.10 at
+mean less 3 sigma (30 samples).

@@ -205,7 +205,7 @@ Results of the drawn design
      - limit
    * - read_window_slack (``access``)
      - ss_cold; ss, 1.08 V, 105 C
-     - 422.1; 408.0
+     - 419.4; 408.7
      - 250 min
    * - read_window_slack (``access``)
      - tt, ff_hot, sf_hot, fs_hot
@@ -213,7 +213,7 @@ Results of the drawn design
      - 250 min
    * - read_access (``access``)
      - ss_cold, tt
-     - 2.240, 1.271 ns
+     - 2.238, 1.271 ns
      - 4 max
    * - i_array_mean_plus_3sigma_ua (``leakage``, schematic cell)
      - ff_hot
@@ -238,7 +238,11 @@ Results of the drawn design
 
 Every figure in this section is from ``signoff sim signoff/outread.toml BENCH --corner C`` on the
 slice with the extracted column at the cap corner, but the ``leakage`` figure, which comes from
-the cell's schematic.
+the cell's schematic. The slice's wordline loads of the other 15 columns and of the replica row
+(``outread_wlload`` and ``outread_wlcap``) had kept the first read port's MTN and MTP. They now
+follow the cell, which a test checks, and the ss_cold figures above were run after that
+correction. The figures at the other corners were run before it. It moved the slack at ss_cold
+by 2.7 ps and at ss, 1.08 V, 105 C by 0.7 ps.
 
 Lesson
 ------
