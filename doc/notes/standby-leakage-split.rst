@@ -117,3 +117,23 @@ is one enable device, and only where RBL disagrees with Q, while each off invert
 stacked behind an off enable device. Sizing alone narrows the NMOS only to 0.2 um, because in
 this kit a 0.15 um NMOS leaks more than a 0.2 um one (1.11 against 0.87 nA at 0.13 um
 length), and lengthening an NMOS raises its leakage.
+
+The drawn cell
+--------------
+
+The read port drawn after the review of the read-port change (``read-port-resize.rst``) gives
+0.744 uA nominal, a mean of 0.825 uA and 0.857 uA at mean + 3 sigma in the ``leakage`` bench
+at ff_hot (``signoff sim signoff/outread.toml leakage --corner ff_hot``, schematic cell). Of the
+array's nominal current from every supply, 0.967 uA over the 256 cells of the standby patterns,
+224 nA is in the write accesses, 226 nA in the read pass gate, 230 nA in the pull-downs, 69 nA
+in the pull-ups and 218 nA in the read inverter.
+
+Check against the macro
+-----------------------
+
+``make mc`` runs the macro's ``standby`` bench with 30 mismatch samples at ff_hot on the
+extracted column (``signoff sim benches/mc.toml standby --corner ff_hot --samples 30``). On the
+drawn design it gave a mean of 0.815 uA with a standard deviation of 0.0128 uA (least 0.787,
+most 0.854 uA), so 0.8535 uA at mean + 3 sigma, against the ``leakage`` bench's 0.857 uA. The
+bench's nominal run gives 0.735 uA against the ``leakage`` bench's 0.744 uA. The statistical
+figure sits 0.4 % above the sampled one, and both meet the 0.9 uA row.
