@@ -756,6 +756,14 @@ class Datasheet:
         return Line(label, view or run.view(bench), f"{run.label}, {bench}", limit_text(rows, [run] * len(rows))
                     if quantity is None else "–", cells)
 
+    def vmin_line(self):
+        line = self.line("model Vmin, fewer than one failing bit in 32 kb (V)", "model", rows=["model_vmin"])
+        # at the bottom of the sweep the model only bounds Vmin from above
+        for point in line.cells:
+            if self.macro.figure("model", point, "vmin_is_bound"):
+                line.cells[point] = "≤ " + line.cells[point]
+        return line
+
     def access_points(self):
         return [point for name in ("read_window_slack", "read_window_slack_ss_hot")
                 for point in self.macro.points(self.rows[name])]
@@ -1034,7 +1042,7 @@ class Datasheet:
                  "–", {point: number(macro.figure("model", point, "transistor_access_ns")) for point in points}),
             self.line("model against transistors, access (%)", "model", rows=["model_access_agreement"],
                       view=f"model and {self.transistor_view(points)}"),
-            self.line("model Vmin, fewer than one failing bit in 32 kb (V)", "model", rows=["model_vmin"]),
+            self.vmin_line(),
         ]
         checks = [[check.name, number(check.vdd), number(check.load),
                    number(check.model) if math.isfinite(check.model) else "none", number(check.transistors),
