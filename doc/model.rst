@@ -89,8 +89,9 @@ signoff writes for the bench. The decks are in ``benches/model/``.
      - Parameters
    * - ``periphery.sp``
      - control block and row decoder, the far row's 16 columns of gate load and its wire (16 times
-       the extracted column's RWL15 and RWLB15 capacitance), and the 16 ENR loads; one 200 MHz
-       clock cycle at each supply of the sweep, from the top down
+       the extracted column's RWL15 and RWLB15 capacitance), and the 16 receivers and output
+       latches on ENR with the slice's ENR wire; one 200 MHz clock cycle at each supply of the
+       sweep, from the top down
      - :math:`t_{CLK \to ENR}`, :math:`T_{ENR}` and :math:`w(t)`
    * - ``readpath.sp``
      - a selected cell storing each value, one receiver with its holder released and one with it
@@ -120,6 +121,43 @@ The holder is released while ENR is high, so :math:`I_{hold}` during a read is o
 of its transmission gate, and a holder drawn too strong does not change the access. It lowers
 the fight ratio, which the margin model takes with the holder engaged.
 
+Wire loads
+----------
+
+Every wire that the model reads from a netlist is taken at the corner's capacitance. Each
+capacitor of the extraction carries ``m={cap_cpara}``, and the kit's ``cparasitic`` scales its
+own ``c`` by the same parameter. The model reads ``cap_cpara`` from the corner header that
+signoff writes, either set there or in the section of the kit's ``cornerCAP.lib`` that the
+header selects (1.0 at ``cap_typ``, 1.1 at ``cap_wcs`` and 0.9 at ``cap_bcs``), and fails when
+the header does not set it to a number. :math:`C_{RBL}(V)` needs no factor, because
+``rblcap.sp`` simulates the extracted column under the same header.
+
+The periphery deck carries the same loads as the slice. They are plain capacitors at the
+corner's value, set by the model, and the deck defines no load of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Net
+     - Load
+   * - RWL15, RWLB15
+     - 16 times the extracted column's capacitance on the net
+   * - ENR
+     - every capacitor on ENR in the generated slice netlist (the wire of the 15 undrawn columns
+       and the wire across the output latches), and the drawn column's ENR counted by the rule
+       that the netlist generator applies to each undrawn column, its coupling to the
+       receiver's ENRB taken twice
+   * - LE, LEB
+     - the generated control block's own wires, because the deck includes that netlist
+   * - RBL of the receiver
+     - the extracted column's :math:`C_{wire}`
+
+The model fails when the slice loads ENR with a cell that the periphery deck does not carry
+(the deck has the control block, the row decoder, one receiver and output latch in place of the
+drawn column, and ``outread_enrload``). For a load above 1, the slice's extra RBL capacitor in
+``make model`` is also a plain capacitor at the corner's value.
+
 Figures
 -------
 
@@ -145,6 +183,8 @@ The bench prints these at the corner's supply, and the margin model's figures af
      - the smaller side of :math:`m_{read}` and :math:`m_{held}`, nominal
    * - ``receiver_threshold_v``, ``rbl_wire_ff``, ``rbl_total_ff``
      - :math:`V_{th}`, :math:`C_{wire}` and :math:`C_{RBL}(V_{th})`
+   * - ``enr_wire_ff``
+     - the ENR wire of the periphery deck
    * - ``periphery_supplies``
      - supplies of the sweep at which the periphery was simulated
 

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import importlib.util
 import math
 import os
 import re
@@ -11,12 +12,14 @@ from pathlib import Path
 import numpy as np
 from numba import njit
 
-from outread import margins, patterns, statistics, waves
+from outread import margins, parasitics, patterns, statistics, waves
 from outread.simdata import DataError, read_table, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 ACCESS_DECK = ROOT / "benches" / "access.sp"
+SLICE_NETLIST = ROOT / "spice" / "outread_slice.spice"
+GENERATOR = ROOT / "spice" / "gen_netlists.py"
 SWEEP_DIR = ROOT / "build" / "model"
 
 NS = 1e-9
@@ -136,33 +139,156 @@ def subcircuit(netlist_text, name):
     return match.group(0)
 
 
-def net_capacitance(subckt_text, net):
-    """Sum of the capacitors that touch a net, coupling counted to ground."""
-    total, found = 0.0, 0
-    for line in subckt_text.splitlines():
+def library_section(path, section):
+    """The lines of one .lib section of a model file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"the corner header reads {path}, which does not exist")
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", path.read_text(errors="replace"),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ModelError(f"{path} has no section {section}")
+    return match.group(1)
+
+
+def parameter_values(text, name, folder):
+    """Every value that .param lines give name, in text and in the files that it includes."""
+    values = []
+    for line in text.splitlines():
         fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "cC" and net.lower() in (fields[1].lower(), fields[2].lower()):
-            total += spice_number(fields[3])
-            found += 1
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".param":
+            values += re.findall(rf"\b{name}\s*=\s*([^\s]+)", line, re.IGNORECASE)
+        elif keyword == ".lib" and len(fields) == 3:
+            path = folder / fields[1].strip("'\"")
+            values += parameter_values(library_section(path, fields[2]), name, path.parent)
+        elif keyword == ".include" and len(fields) == 2:
+            path = folder / fields[1].strip("'\"")
+            if not path.is_file():
+                raise ModelError(f"the corner header reads {path}, which does not exist")
+            values += parameter_values(path.read_text(errors="replace"), name, path.parent)
+    return values
+
+
+def cap_factor(header, folder=None):
+    """cap_cpara as the corner's header sets it, directly or through the kit's cap corner section.
+
+    The kit's cparasitic and every capacitor of the project's extraction (m={cap_cpara}) are
+    scaled by it.
+    """
+    values = set(parameter_values(header, "cap_cpara", Path(folder or Path.cwd())))
+    if not values:
+        raise ModelError("the corner header does not set cap_cpara")
+    if len(values) > 1:
+        raise ModelError(f"the corner header sets cap_cpara to {' and '.join(sorted(values))}")
+    value = values.pop()
+    try:
+        return spice_number(value)
+    except DataError:
+        raise ModelError(f"cap_cpara is {value}, which the model can not evaluate") from None
+
+
+def multiplier(text, params):
+    """The value of an m= field: a number, or a parameter in braces or quotes."""
+    bare = text.strip("{}'\"").strip()
+    if bare.lower() in params:
+        return params[bare.lower()]
+    try:
+        return spice_number(bare)
+    except DataError:
+        raise ModelError(f"a capacitor's m={text} is neither a number nor a parameter of the corner") from None
+
+
+def capacitors(text, params):
+    """(net, net, farads) of each capacitor in a netlist, at the corner's cap factor.
+
+    A plain C takes its own m, and the kit's cparasitic scales its c by cap_cpara.
+    """
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "cCxX":
+            continue
+        try:
+            found = parasitics.capacitor(fields)
+        except parasitics.ParasiticsError as error:
+            raise ModelError(str(error)) from None
+        if found is None:
+            continue
+        first, second, value = found
+        scale = params["cap_cpara"] if fields[0][0] in "xX" else 1.0
+        for entry in fields[3:]:
+            if entry.lower().startswith("m="):
+                scale *= multiplier(entry[2:], params)
+        yield first, second, value * scale
+
+
+def net_capacitance(subckt_text, net, params):
+    """Sum of the capacitors that touch a net at the corner, coupling counted to ground."""
+    found = [value for first, second, value in capacitors(subckt_text, params)
+             if net.lower() in (first.lower(), second.lower())]
     if not found:
-        raise ModelError(f"the extracted column has no capacitor on {net}")
-    return total
+        raise ModelError(f"the netlist has no capacitor on {net}")
+    return sum(found)
 
 
 @dataclass
 class Column:
+    """The drawn column's RBL and far-row wordlines at the corner, in farads."""
     rbl: float
     rwl: float
     rwlb: float
 
 
-def column_wires(netlist):
+def column_wires(netlist, params):
     text = subcircuit(Path(netlist).read_text(errors="replace"), "outread_column")
     if not re.search(r"^C", text, re.MULTILINE | re.IGNORECASE):
         raise ModelError("the column in the netlist carries no capacitor, so it is not the extracted one")
-    return Column(net_capacitance(text, "rbl"),
-                  net_capacitance(text, f"RWL{FAR_ROW}"),
-                  net_capacitance(text, f"RWLB{FAR_ROW}"))
+    return Column(net_capacitance(text, "rbl", params),
+                  net_capacitance(text, f"RWL{FAR_ROW}", params),
+                  net_capacitance(text, f"RWLB{FAR_ROW}", params))
+
+
+# cells that load ENR in the slice, each with its own copy in the periphery deck
+ENR_CELLS = {"outread_ctrl", "outread_rowdec", "outread_column", "outread_olat", "outread_enrload"}
+
+
+def netlist_generator():
+    spec = importlib.util.spec_from_file_location("gen_netlists", GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
+
+
+def enr_load(netlist, params, folder, slice_netlist=SLICE_NETLIST):
+    """ENR's wire in the slice at the corner, in farads.
+
+    The slice's own capacitors on ENR cover the 15 undrawn columns and the wire across the
+    output latches. The periphery deck has the schematic receiver in place of the drawn
+    column, so the drawn column's ENR is taken as the generator takes each undrawn one.
+    """
+    text = subcircuit(Path(slice_netlist).read_text(errors="replace"), "outread_slice")
+    text = re.sub(r"\n\+", " ", text)
+    cells = set()
+    for line in text.splitlines()[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX" or parasitics.capacitor(fields) is not None:
+            continue
+        nodes = [entry for entry in fields[1:] if "=" not in entry]
+        if "enr" in (node.lower() for node in nodes[:-1]):
+            cells.add(nodes[-1].lower())
+    if cells != ENR_CELLS:
+        raise ModelError(f"{slice_netlist} loads ENR with {', '.join(sorted(cells))}, "
+                         f"where the periphery deck carries {', '.join(sorted(ENR_CELLS))}")
+    undrawn = net_capacitance(text, "ENR", params)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    column = folder / "column.spice"
+    column.write_text(subcircuit(Path(netlist).read_text(errors="replace"), "outread_column") + "\n")
+    try:
+        drawn = netlist_generator().Loads(column).enr * parasitics.FEMTO * params["cap_cpara"]
+    except parasitics.ParasiticsError as error:
+        raise ModelError(f"{column}: {error}") from None
+    return drawn + undrawn
 
 
 # blocks
@@ -251,12 +377,23 @@ def periphery_timing(table, vdd):
     return Periphery(vdd, enr - clock, enr_fall - enr, time[kept] - enr, drive[kept])
 
 
-def periphery(setup, column, supplies):
+def periphery_loads(column, enr):
+    """The wire loads of the periphery deck, at the corner."""
+    loads = {"c_rwl": ROWS * column.rwl, "c_rwlb": ROWS * column.rwlb, "c_enr": enr, "c_rbl": column.rbl}
+    deck = (DECKS / "periphery.sp").read_text()
+    named = {name.lower() for line in re.findall(r"^\.param\b.*$", deck, re.MULTILINE | re.IGNORECASE)
+             for name in re.findall(r"\b(c_\w+)\s*=", line)}
+    if named != set(loads):
+        raise ModelError(f"the periphery deck's loads are {', '.join(sorted(named))}, "
+                         f"and the model sets {', '.join(sorted(loads))}")
+    return {name: f"{value:.6e}" for name, value in loads.items()}
+
+
+def periphery(setup, column, enr, supplies):
     """The Periphery at each supply, keyed by supply_key."""
     supplies = sorted(supplies, reverse=True)
     words = {"SUPPLIES": " ".join(supply_key(vdd) for vdd in supplies)}
-    params = {"c_rwl": f"{ROWS * column.rwl:.6e}", "c_rwlb": f"{ROWS * column.rwlb:.6e}"}
-    folder = setup.run(DECKS / "periphery.sp", "periphery", supplies[0], params, words=words)
+    folder = setup.run(DECKS / "periphery.sp", "periphery", supplies[0], periphery_loads(column, enr), words=words)
     result = {}
     stopped = False
     for vdd in supplies:
@@ -552,7 +689,7 @@ def transistor_access(setup, name, vdd, extra_rbl=0.0):
         text = Path(setup.netlist).read_text(errors="replace")
         column = subcircuit(text, "outread_column")
         loaded = column.replace(column.splitlines()[-1],
-                                f"xcextra_rbl rbl VSS cparasitic c={extra_rbl:.6e}\n" + column.splitlines()[-1])
+                                f"cextra_rbl rbl VSS {extra_rbl:.6e}\n" + column.splitlines()[-1])
         netlist = setup.folder / f"{name}.cells.spice"
         netlist.write_text(text.replace(column, loaded))
     folder = setup.run(ACCESS_DECK, name, vdd, netlist=netlist)
@@ -607,12 +744,18 @@ def read_terms(corner, corner_path, timings, paths):
     return terms
 
 
+def wires(setup):
+    """The drawn column's wires and the slice's ENR load at the corner."""
+    params = {"cap_cpara": cap_factor(setup.header)}
+    return column_wires(setup.netlist, params), enr_load(setup.netlist, params, setup.folder / "periphery")
+
+
 def bench():
     setup = setup_from_environment()
-    column = column_wires(setup.netlist)
+    column, enr = wires(setup)
     supplies = statistics.vdd_sweep(setup.vdd)
     key = supply_key(setup.vdd)
-    timings = periphery(setup, column, supplies)
+    timings = periphery(setup, column, enr, supplies)
     paths = read_currents(setup, supplies, SWEEP_GRID, "readpath_sweep")
     corner_path = read_currents(setup, [setup.vdd], FINE_GRID, "readpath")[key]
     blocks = characterise(setup, column, timings[key], corner_path)
@@ -642,6 +785,7 @@ def bench():
         ("held_rbl_margin_log", f"{min(held.values()):.4g}"),
         ("receiver_threshold_v", f"{blocks.threshold:.4f}"),
         ("rbl_wire_ff", f"{column.rbl / FF:.3f}"),
+        ("enr_wire_ff", f"{enr / FF:.3f}"),
         ("rbl_total_ff", f"{float(np.interp(blocks.threshold, blocks.voltage, blocks.capacitance)) / FF:.3f}"),
         ("periphery_supplies", str(sum(timing.simulated for timing in timings.values()))),
     ]
@@ -652,10 +796,10 @@ def bench():
 
 def sweep():
     setup = setup_from_environment()
-    column = column_wires(setup.netlist)
+    column, enr = wires(setup)
     SWEEP_DIR.mkdir(parents=True, exist_ok=True)
     supplies = sorted(set(SWEEP_VDD) | {setup.vdd})
-    timings = periphery(setup, column, supplies)
+    timings = periphery(setup, column, enr, supplies)
     paths = read_currents(setup, supplies, FINE_GRID, "readpath")
     characterised = {vdd: characterise(setup, column, timings[supply_key(vdd)], paths[supply_key(vdd)])
                      for vdd in supplies}

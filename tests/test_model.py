@@ -69,10 +69,11 @@ def test_receiver_lookup_is_linear_in_log_drive():
 
 
 def test_column_wires_sum_ground_and_coupling():
-    column = model.column_wires(f"{CASES}/column_wires.spice")
-    assert column.rbl == pytest.approx(10e-15 + 0.5e-15 + 0.25e-15)
-    assert column.rwl == pytest.approx(0.5e-15 + 1.5e-15)
-    assert column.rwlb == pytest.approx(2e-15)
+    # the capacitors carry no m, so the corner's factor leaves them as they are
+    column = model.column_wires(f"{CASES}/column_wires.spice", {"cap_cpara": 1.1})
+    assert column.rbl / 1e-15 == pytest.approx(10 + 0.5 + 0.25)
+    assert column.rwl / 1e-15 == pytest.approx(0.5 + 1.5)
+    assert column.rwlb / 1e-15 == pytest.approx(2)
 
 
 def test_column_with_rbl_adds_the_port():
@@ -86,7 +87,7 @@ def test_schematic_column_is_refused(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt outread_column D RXO VDD VSS\nxcell0 a b c outread_cell\n.ends\n")
     with pytest.raises(model.ModelError, match="not the extracted one"):
-        model.column_wires(netlist)
+        model.column_wires(netlist, {"cap_cpara": 1.0})
 
 
 @pytest.mark.parametrize("text, value", [("10f", 10e-15), ("0.5fF", 0.5e-15), ("1.9868e-16", 1.9868e-16),

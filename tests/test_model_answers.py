@@ -232,11 +232,12 @@ def test_periphery_sweep_stops_below_a_supply_without_enr(tmp_path):
     write_table(folder / "periphery_1.200.waves", NORMAL_CYCLE)
     write_table(folder / "periphery_0.800.waves", periphery_table(0.8, 1 * NS, 3.0 * NS, None, 3.2 * NS, 3.2 * NS))
     write_table(folder / "periphery_0.600.waves", periphery_table(0.6, 1 * NS, None, None, 9 * NS, 9 * NS))
-    timings = model.periphery(setup, model.Column(15 * FF, 2 * FF, 2 * FF), supplies)
+    timings = model.periphery(setup, model.Column(15 * FF, 2 * FF, 2 * FF), 100 * FF, supplies)
     deck, _, vdd, params, words = setup.calls[0]
     assert deck == "periphery.sp" and vdd == 1.2
     assert words["SUPPLIES"] == "1.200 0.800 0.600 0.500"
-    assert params == {"c_rwl": f"{32 * FF:.6e}", "c_rwlb": f"{32 * FF:.6e}"}
+    assert params == {"c_rwl": f"{32 * FF:.6e}", "c_rwlb": f"{32 * FF:.6e}", "c_enr": f"{100 * FF:.6e}",
+                      "c_rbl": f"{15 * FF:.6e}"}
     assert timings["1.200"].window == pytest.approx(2.5 * NS, abs=1 * PS)
     # ENR that never falls before the next edge leaves no window
     assert timings["0.800"].clock_to_enr == pytest.approx(2.0 * NS, abs=1 * PS)
@@ -250,7 +251,7 @@ def test_periphery_sweep_missing_a_supply_fails(tmp_path):
     folder.mkdir()
     write_table(folder / "periphery_1.200.waves", NORMAL_CYCLE)
     with pytest.raises(model.ModelError, match="missing"):
-        model.periphery(HandSetup(tmp_path, {}), model.Column(15 * FF, 2 * FF, 2 * FF), [1.2, 1.0])
+        model.periphery(HandSetup(tmp_path, {}), model.Column(15 * FF, 2 * FF, 2 * FF), 100 * FF, [1.2, 1.0])
 
 
 def readpath_table(vdd=VDD, rbl_points=12, wordline_points=4):

@@ -3,8 +3,9 @@ outread model block: clock to ENR and back, and ENR to the far read wordline of 
 .include $ROOT/spice/outread_ctrl.spice
 .include $ROOT/spice/outread_rowdec.spice
 
-* wires of row 15 and of ENR, set by the model from the extracted column
-.param c_rwl=36f c_rwlb=36f c_enr=18.75f
+* wires at the corner's cap factor, set by the model from the extracted column and the
+* slice's generated netlist; LE and LEB carry the generated control block's own
+.param c_rwl=0 c_rwlb=0 c_enr=0 c_rbl=0
 * one 200 MHz cycle: the clock is high for t_high, and ENR must fall before the next edge
 .param t_ramp=0.5n t_clock=1n t_edge=0.1n t_high=2.5n
 
@@ -35,15 +36,15 @@ xrowdec al0 al1 al2 al3 enr enw
 * row 15: 16 columns of cell gates and the wire across them
 xrowload wwl15 rwl15 rwlb15 vdd 0 outread_wlload
 xrowcell wwl15 rwl15 rwlb15 vdd 0 outread_wlcap
-xcrwl rwl15 0 cparasitic c={c_rwl}
-xcrwlb rwlb15 0 cparasitic c={c_rwlb}
+crwl rwl15 0 {c_rwl}
+crwlb rwlb15 0 {c_rwlb}
 
-* ENR: 16 receivers and output latches and the wire across them
+* ENR: 16 receivers and output latches, their columns' ENR wire and the wire across them
 xrx rbl enr rxo vdd 0 outread_rx
 xolat rxo enr q vdd 0 outread_olat
 xenrload enr vdd 0 outread_enrload
-xcenr enr 0 cparasitic c={c_enr}
-xcrbl rbl 0 cparasitic c=15f
+cenr enr 0 {c_enr}
+crbl rbl 0 {c_rbl}
 
 .csparam stop_time={t_clock+2*t_high}
 .csparam fall_time={t_clock+t_high}
