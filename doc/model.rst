@@ -90,8 +90,8 @@ signoff writes for the bench. The decks are in ``benches/model/``.
    * - ``periphery.sp``
      - control block and row decoder, the far row's 16 columns of gate load and its wire (16 times
        the extracted column's RWL15 and RWLB15 capacitance), and the 16 receivers and output
-       latches on ENR with the slice's ENR wire; one 200 MHz clock cycle at each supply of the
-       sweep, from the top down
+       latches on ENR with the slice's ENR wire; three 200 MHz reads of row 15 at each supply of
+       the sweep, from the top down, of which the third is measured
      - :math:`t_{CLK \to ENR}`, :math:`T_{ENR}` and :math:`w(t)`
    * - ``readpath.sp``
      - a selected cell storing each value, one receiver with its holder released and one with it
@@ -112,10 +112,19 @@ counted to ground. The cell currents use the schematic cell. The leakage of the 
 cells is left out of the swing, because it is some nA against tens of uA. The cell current
 tables have 120 by 12 steps at the corner's supply and 30 by 6 at the other supplies.
 
-The periphery deck stops after the first supply, from the top down, at which ENR never rises,
-because a lower supply only slows the gates. Every supply below it counts as a read that never
-completes, and ``periphery_supplies`` gives the number simulated. The deck parses the circuit
-once and changes only the supply between cycles.
+The periphery deck ramps the supplies in 0.5 ns and clocks from 1 ns with a 5 ns period. The
+input latches power up near mid-rail, and LE, a NOR of the clock and the replica wordlines,
+rises slowly at a low supply and -40 C, so the first reads after power-up are slow or do not
+start at all. Two whole cycles therefore go ahead of the measured one, and the model refuses a
+deck that measures its first cycle. The runs behind this are in the note "Model wire loads
+behind the slice", section "Clock to ENR at ss_cold".
+
+The measured read completes when ENR rises after its clock edge and falls before the next one.
+The deck stops after the first supply, from the top down, at which it does not, because a lower
+supply only slows the gates. That supply and every one below it count as reads that never
+complete, and ``periphery_supplies`` gives the number simulated. ENR still high from the read
+before at the measured edge also counts as a read that does not complete. The deck parses the
+circuit once and changes only the supply between runs.
 
 The holder is released while ENR is high, so :math:`I_{hold}` during a read is only the leakage
 of its transmission gate, and a holder drawn too strong does not change the access. It lowers
@@ -206,10 +215,57 @@ Running
 
 For a load above 1 the slice gets an extra kit capacitor of :math:`(k - 1)\,C_{wire}` inside a
 copy of the extracted column. ``make model`` characterises every block at each of its supplies,
-so its delays are never scaled.
+so its delays are never scaled. A supply at which the measured read does not complete has an
+infinite access there.
 
 Agreement with the transistors
 ------------------------------
+
+At the corners of ``signoff/outread.toml`` (``signoff sim signoff/outread.toml model --corner C
+-j 2``, model against the access bench on the slice with the extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to ENR (ns)
+     - Model (ns)
+     - Transistors (ns)
+     - Error (%)
+     - Vmin (V)
+   * - tt
+     - 0.2441
+     - 1.3693
+     - 1.3241
+     - 3.41
+     - 0.949
+   * - ss_cold
+     - 0.3836
+     - 2.3901
+     - 2.3963
+     - 1.64
+     - 1.046
+   * - ff_hot
+     - 0.1806
+     - 0.9169
+     - 0.9117
+     - 1.49
+     - 0.804
+   * - sf_hot
+     - 0.3094
+     - 1.7525
+     - 1.7099
+     - 2.49
+     - 0.928
+   * - fs_hot
+     - 0.3151
+     - 1.6956
+     - 1.6988
+     - 0.33
+     - 0.908
+
+Vmin is set by the read window at every corner. The model's clock to ENR is that of the
+periphery deck with the schematic control block and row decoder.
 
 The check points of ``make model`` (``signoff sim benches/model.toml model_sweep --corner tt``,
 model against the slice with the extracted column). The error is the worse edge's, so it can

@@ -37,9 +37,6 @@ CHECK_POINTS = (("fitted", 1.2, 1.0), ("double_load", 1.2, 2.0), ("quadruple_loa
 EDGES = ("rise", "fall")
 SIDES = ("low", "high")
 
-# t_clock of the periphery deck
-CLOCK_EDGE = 1 * NS
-
 # grids of the cell current tables, at the corner's supply and at the others of the sweep
 FINE_GRID = (120, 12)
 SWEEP_GRID = (30, 6)
@@ -295,7 +292,8 @@ def enr_load(netlist, params, folder, slice_netlist=SLICE_NETLIST):
 
 @dataclass
 class Periphery:
-    """Clock to ENR, ENR's high time, and the far row's pass-gate drive from ENR rising.
+    """Clock to ENR, ENR's high time, and the far row's pass-gate drive from ENR rising, in the
+    measured cycle.
 
     clock_to_enr is infinite where ENR never rises in the cycle, and window is zero where ENR
     never rises or never falls before the next clock edge.
@@ -306,6 +304,10 @@ class Periphery:
     wordline_time: np.ndarray
     wordline_drive: np.ndarray
     simulated: bool = True
+
+    @property
+    def completed(self):
+        return math.isfinite(self.clock_to_enr) and self.window > 0
 
 
 @dataclass
@@ -349,10 +351,24 @@ def never_read(vdd, simulated=True):
     return Periphery(vdd, math.inf, 0.0, np.array([0.0, 1 * NS]), np.zeros(2), simulated)
 
 
-def periphery_timing(table, vdd):
-    """The Periphery of one supply from the deck's table."""
+def measured_edge(deck_text):
+    """The clock edge of the periphery deck's measured read, after its settling cycles."""
+    values = {}
+    for name in ("t_clock", "t_period", "cycles"):
+        found = re.findall(rf"^\.param\b.*?\b{name}=(\S+)", deck_text, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"the periphery deck defines .param {name} {len(found)} times, not once")
+        values[name] = spice_number(found[0])
+    if values["cycles"] < 1 or values["cycles"] != int(values["cycles"]):
+        raise ModelError(f"the periphery deck clocks {values['cycles']:g} cycles ahead of the measured one, "
+                         "and the latches need at least one whole cycle to settle")
+    return values["t_clock"] + values["cycles"] * values["t_period"]
+
+
+def periphery_timing(table, vdd, edge):
+    """The Periphery of one supply from the deck's table, for the read clocked at edge."""
     time, half = table["time"], vdd / 2
-    clock = crossing(time, table["v(clk)"], half, True, CLOCK_EDGE)
+    clock = crossing(time, table["v(clk)"], half, True, edge)
     try:
         enr = crossing(time, table["v(enr)"], half, True, clock)
     except ModelError:
@@ -392,6 +408,7 @@ def periphery_loads(column, enr):
 def periphery(setup, column, enr, supplies):
     """The Periphery at each supply, keyed by supply_key."""
     supplies = sorted(supplies, reverse=True)
+    edge = measured_edge((DECKS / "periphery.sp").read_text())
     words = {"SUPPLIES": " ".join(supply_key(vdd) for vdd in supplies)}
     folder = setup.run(DECKS / "periphery.sp", "periphery", supplies[0], periphery_loads(column, enr), words=words)
     result = {}
@@ -399,15 +416,17 @@ def periphery(setup, column, enr, supplies):
     for vdd in supplies:
         path = folder / f"periphery_{supply_key(vdd)}.waves"
         if stopped or not path.is_file():
-            # the deck stops below the first supply at which ENR never rises; a deck that
-            # stopped early for any other reason leaves a supply above that one missing
+            # the deck stops below the first supply at which the measured read does not
+            # complete; a deck that stopped early for any other reason leaves a supply above
+            # that one missing
             if not stopped:
-                raise ModelError(f"{path} is missing, though ENR rose at every supply above it")
+                raise ModelError(f"{path} is missing, though the read completed at every supply above it")
             result[supply_key(vdd)] = never_read(vdd, simulated=False)
             continue
         table = read_table(path, ["time", "v(clk)", "v(enr)", "v(rwl15)", "v(rwlb15)"])
-        result[supply_key(vdd)] = periphery_timing(table, vdd)
-        stopped = table["v(enr)"].max() < vdd / 2
+        timing = periphery_timing(table, vdd, edge)
+        result[supply_key(vdd)] = timing
+        stopped = not timing.completed
     return result
 
 
@@ -535,6 +554,9 @@ def receiver(setup, vdd, threshold):
 def characterise(setup, column, timing, path):
     """Blocks at one supply from its periphery and read path, with the drawn RBL and receiver there."""
     vdd = path.vdd
+    # a read that does not complete inside its 200 MHz cycle has no access
+    if not timing.completed:
+        timing = never_read(vdd)
     if math.isfinite(timing.clock_to_enr) and timing.wordline_drive[-1] < 0.95 * vdd:
         raise ModelError(f"at {vdd} V the far row's wordlines do not reach their rails")
     capacitance, threshold = rbl_capacitance(setup, vdd, path.voltage)

@@ -202,12 +202,41 @@ def periphery_table(vdd, clock, enr_rise, enr_fall, rwl_rise, rwlb_fall):
     return table
 
 
-NORMAL_CYCLE = periphery_table(1.2, 1 * NS, 1.3 * NS, 3.8 * NS, 1.5 * NS, 1.5 * NS)
+def pulses(vdd, edges, stop):
+    """(time, value) points of a wave high from each (rise, fall) pair, held high with no fall."""
+    points = [(0, 0)]
+    for rise, fall in edges:
+        points += [(rise - 10 * PS, 0), (rise + 10 * PS, vdd)]
+        points += [(fall - 10 * PS, vdd), (fall + 10 * PS, 0)] if fall else [(stop, vdd)]
+    return points + [(stop, points[-1][1])]
+
+
+def clocked_table(vdd, reads, stop=None):
+    """The periphery deck's waves for 200 MHz reads clocked from 1 ns, each read given as ENR's
+    delay from its clock edge and its high time; None leaves ENR low, and a high time of None
+    leaves it high to the end."""
+    edges = [1 * NS + index * 5 * NS for index in range(len(reads))]
+    stop = stop or edges[-1] + 5 * NS
+    time = np.arange(0.0, stop, 5 * PS)
+    enr = [(edge + delay, edge + delay + width if width else None)
+           for edge, (delay, width) in zip(edges, reads) if delay is not None]
+    # the far row's wordlines follow ENR 0.2 ns later
+    wordline = [(rise + 0.2 * NS, fall + 0.2 * NS if fall else None) for rise, fall in enr]
+    table = {"time": time,
+             "v(clk)": ramp(time, pulses(vdd, [(edge, edge + 2.5 * NS) for edge in edges], stop)),
+             "v(enr)": ramp(time, pulses(vdd, enr, stop)),
+             "v(rwl15)": ramp(time, pulses(vdd, wordline, stop))}
+    table["v(rwlb15)"] = vdd - table["v(rwl15)"]
+    return table
+
+
+MEASURED = 11 * NS
+SETTLED_READS = clocked_table(1.2, [(0.3 * NS, 2.5 * NS)] * 3)
 
 
 @pytest.mark.parametrize("rwl, rwlb", [(1.6 * NS, 1.9 * NS), (1.9 * NS, 1.6 * NS)])
 def test_periphery_timing_takes_the_later_wordline(rwl, rwlb):
-    timing = model.periphery_timing(periphery_table(VDD, 1.0 * NS, 1.3 * NS, 3.8 * NS, rwl, rwlb), VDD)
+    timing = model.periphery_timing(periphery_table(VDD, 1.0 * NS, 1.3 * NS, 3.8 * NS, rwl, rwlb), VDD, 1 * NS)
     assert timing.clock_to_enr == pytest.approx(0.3 * NS, abs=1 * PS)
     assert timing.window == pytest.approx(2.5 * NS, abs=1 * PS)
     later = max(rwl, rwlb) - 1.3 * NS
@@ -220,36 +249,75 @@ def test_periphery_timing_takes_the_later_wordline(rwl, rwlb):
 def test_a_cycle_cut_short_without_enr_never_reads():
     table = periphery_table(0.7, 1.0 * NS, None, None, 9 * NS, 9 * NS)
     short = {name: values[table["time"] < 3.3 * NS] for name, values in table.items()}
-    timing = model.periphery_timing(short, 0.7)
-    assert math.isinf(timing.clock_to_enr) and timing.window == 0.0
+    timing = model.periphery_timing(short, 0.7, 1 * NS)
+    assert math.isinf(timing.clock_to_enr) and timing.window == 0.0 and not timing.completed
 
 
-def test_periphery_sweep_stops_below_a_supply_without_enr(tmp_path):
-    supplies = [1.2, 0.8, 0.6, 0.5]
+def test_the_deck_measures_a_read_after_two_whole_cycles():
+    deck = (model.DECKS / "periphery.sp").read_text()
+    assert model.measured_edge(deck) == pytest.approx(MEASURED)
+    with pytest.raises(model.ModelError, match="at least one whole cycle"):
+        model.measured_edge(deck.replace("cycles=2", "cycles=0"))
+    with pytest.raises(model.ModelError, match="t_period 0 times"):
+        model.measured_edge(deck.replace("t_period=5n", "period=5n"))
+
+
+def test_slow_first_reads_do_not_reach_the_measured_one():
+    # the first read's latches are still settling, and the second's ENR never rises
+    table = clocked_table(VDD, [(0.8 * NS, 2.0 * NS), (None, None), (0.3 * NS, 2.5 * NS)])
+    first = model.periphery_timing(table, VDD, 1 * NS)
+    assert first.clock_to_enr == pytest.approx(0.8 * NS, abs=1 * PS)
+    timing = model.periphery_timing(table, VDD, MEASURED)
+    assert timing.completed
+    assert timing.clock_to_enr == pytest.approx(0.3 * NS, abs=1 * PS)
+    assert timing.window == pytest.approx(2.5 * NS, abs=1 * PS)
+    assert model.crossing(timing.wordline_time, timing.wordline_drive, VDD / 2, True) == \
+        pytest.approx(0.2 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("reads, rises", [
+    # ENR never rises in the measured cycle
+    ([(0.3 * NS, 2.5 * NS), (0.3 * NS, 2.5 * NS), (None, None)], False),
+    # the read before it holds ENR high across the measured edge
+    ([(0.3 * NS, 2.5 * NS), (0.3 * NS, None), (None, None)], False),
+    # ENR rises and has not fallen by the next edge
+    ([(0.3 * NS, 2.5 * NS), (0.3 * NS, 2.5 * NS), (0.3 * NS, None)], True),
+])
+def test_a_measured_read_that_does_not_complete_fails(reads, rises):
+    timing = model.periphery_timing(clocked_table(VDD, reads), VDD, MEASURED)
+    assert not timing.completed and timing.window == 0.0
+    assert math.isfinite(timing.clock_to_enr) == rises
+
+
+def test_periphery_sweep_stops_below_a_supply_whose_read_does_not_complete(tmp_path):
+    supplies = [1.2, 1.0, 0.8, 0.6]
     setup = HandSetup(tmp_path, {})
     folder = tmp_path / "periphery"
     folder.mkdir()
-    write_table(folder / "periphery_1.200.waves", NORMAL_CYCLE)
-    write_table(folder / "periphery_0.800.waves", periphery_table(0.8, 1 * NS, 3.0 * NS, None, 3.2 * NS, 3.2 * NS))
-    write_table(folder / "periphery_0.600.waves", periphery_table(0.6, 1 * NS, None, None, 9 * NS, 9 * NS))
+    write_table(folder / "periphery_1.200.waves", SETTLED_READS)
+    write_table(folder / "periphery_1.000.waves",
+                clocked_table(1.0, [(None, None), (0.6 * NS, 2.4 * NS), (0.4 * NS, 2.5 * NS)]))
+    write_table(folder / "periphery_0.800.waves",
+                clocked_table(0.8, [(None, None), (None, None), (2.0 * NS, None)]))
     timings = model.periphery(setup, model.Column(15 * FF, 2 * FF, 2 * FF), 100 * FF, supplies)
     deck, _, vdd, params, words = setup.calls[0]
     assert deck == "periphery.sp" and vdd == 1.2
-    assert words["SUPPLIES"] == "1.200 0.800 0.600 0.500"
+    assert words["SUPPLIES"] == "1.200 1.000 0.800 0.600"
     assert params == {"c_rwl": f"{32 * FF:.6e}", "c_rwlb": f"{32 * FF:.6e}", "c_enr": f"{100 * FF:.6e}",
                       "c_rbl": f"{15 * FF:.6e}"}
-    assert timings["1.200"].window == pytest.approx(2.5 * NS, abs=1 * PS)
-    # ENR that never falls before the next edge leaves no window
+    assert timings["1.200"].clock_to_enr == pytest.approx(0.3 * NS, abs=1 * PS)
+    assert timings["1.000"].clock_to_enr == pytest.approx(0.4 * NS, abs=1 * PS)
+    assert timings["1.000"].window == pytest.approx(2.5 * NS, abs=1 * PS)
+    # ENR that never falls before the next edge leaves no window, and the deck stops there
     assert timings["0.800"].clock_to_enr == pytest.approx(2.0 * NS, abs=1 * PS)
-    assert timings["0.800"].window == 0.0
-    assert math.isinf(timings["0.600"].clock_to_enr) and timings["0.600"].simulated
-    assert math.isinf(timings["0.500"].clock_to_enr) and not timings["0.500"].simulated
+    assert timings["0.800"].window == 0.0 and timings["0.800"].simulated
+    assert math.isinf(timings["0.600"].clock_to_enr) and not timings["0.600"].simulated
 
 
 def test_periphery_sweep_missing_a_supply_fails(tmp_path):
     folder = tmp_path / "periphery"
     folder.mkdir()
-    write_table(folder / "periphery_1.200.waves", NORMAL_CYCLE)
+    write_table(folder / "periphery_1.200.waves", SETTLED_READS)
     with pytest.raises(model.ModelError, match="missing"):
         model.periphery(HandSetup(tmp_path, {}), model.Column(15 * FF, 2 * FF, 2 * FF), 100 * FF, [1.2, 1.0])
 

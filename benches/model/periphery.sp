@@ -6,13 +6,15 @@ outread model block: clock to ENR and back, and ENR to the far read wordline of 
 * wires at the corner's cap factor, set by the model from the extracted column and the
 * slice's generated netlist; LE and LEB carry the generated control block's own
 .param c_rwl=0 c_rwlb=0 c_enr=0 c_rbl=0
-* one 200 MHz cycle: the clock is high for t_high, and ENR must fall before the next edge
-.param t_ramp=0.5n t_clock=1n t_edge=0.1n t_high=2.5n
+* 200 MHz reads of row 15, of which the read after the first cycles is measured. The input
+* latches power up near mid-rail, and at 0.9 V and -40 C LE is too slow to write them in the
+* first cycle, so two reads go ahead
+.param t_ramp=0.5n t_clock=1n t_period=5n t_edge=0.1n t_high=2.5n cycles=2
 
 * supplies and clock scale with vlevel, which the loop below alters, so the circuit is parsed once
 vlevel level 0 {vdd}
 vramp ramp 0 pwl(0 0 {t_ramp} 1)
-vphase phase 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} 1 {t_clock+t_high} 1 {t_clock+t_high+t_edge} 0)
+vphase phase 0 pulse(0 1 {t_clock} {t_edge} {t_edge} {t_high-t_edge} {t_period})
 bvdd vdd 0 v = v(level) * v(ramp)
 bvddb vddb 0 v = v(level) * v(ramp)
 bclock clk_src 0 v = v(level) * v(phase)
@@ -46,15 +48,17 @@ xenrload enr vdd 0 outread_enrload
 cenr enr 0 {c_enr}
 crbl rbl 0 {c_rbl}
 
-.csparam stop_time={t_clock+2*t_high}
-.csparam fall_time={t_clock+t_high}
+.csparam measured_edge={t_clock+cycles*t_period}
+.csparam fall_time={t_clock+cycles*t_period+t_high}
+.csparam stop_time={t_clock+(cycles+1)*t_period}
 .save v(clk) v(enr) v(rwl15) v(rwlb15)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * the model writes the supplies into this line, from the top down. A lower supply only slows
-* the gates, so the sweep stops after the first supply at which ENR never rises
+* the gates, so the sweep stops after the first supply at which the measured read does not
+* complete: ENR never rises after its clock edge, or it has not fallen by the next one
 foreach supply $SUPPLIES
   alter vlevel dc = $supply
   * a cycle ends once ENR has fallen after the clock; ngspice warns that the breakpoint on
@@ -63,9 +67,15 @@ foreach supply $SUPPLIES
   stop when time > $&fall_time when v(enr) < $&settled
   tran 20p $&stop_time 0 200p
   wrdata periphery_{$supply}.waves v(clk) v(enr) v(rwl15) v(rwlb15)
-  let enr_peak = vecmax(v(enr))
+
   let supply_level = $supply
+  let measured = time ge measured_edge
+  let enr_peak = vecmax(v(enr) * measured)
+  let enr_end = v(enr)[length(time) - 1]
   if enr_peak < supply_level / 2
+    break
+  end
+  if enr_end > supply_level / 2
     break
   end
   delete all
