@@ -44,6 +44,9 @@ SWEEP_GRID = (30, 6)
 # cells on RBL that can leak against the held level
 LEAKING_CELLS = ROWS
 
+# share of the supply that the far row's pass-gate drive must reach for a read to complete
+RAIL = 0.95
+
 
 class ModelError(DataError):
     pass
@@ -296,7 +299,7 @@ class Periphery:
     measured cycle.
 
     clock_to_enr is infinite where ENR never rises in the cycle, and window is zero where ENR
-    never rises or never falls before the next clock edge.
+    never rises, never falls before the next clock edge, or the drive never reaches its rail.
     """
     vdd: float
     clock_to_enr: float
@@ -390,6 +393,9 @@ def periphery_timing(table, vdd, edge):
     kept = (time >= enr) & (time <= clock_fall)
     if np.count_nonzero(kept) < 2:
         return Periphery(vdd, enr - clock, 0.0, np.array([0.0, 1 * NS]), np.zeros(2))
+    # input latches that LE has not written select another row, so row 15 never rises
+    if np.max(drive[kept]) < RAIL * vdd:
+        return Periphery(vdd, enr - clock, 0.0, time[kept] - enr, drive[kept])
     return Periphery(vdd, enr - clock, enr_fall - enr, time[kept] - enr, drive[kept])
 
 
@@ -557,8 +563,6 @@ def characterise(setup, column, timing, path):
     # a read that does not complete inside its 200 MHz cycle has no access
     if not timing.completed:
         timing = never_read(vdd)
-    if math.isfinite(timing.clock_to_enr) and timing.wordline_drive[-1] < 0.95 * vdd:
-        raise ModelError(f"at {vdd} V the far row's wordlines do not reach their rails")
     capacitance, threshold = rbl_capacitance(setup, vdd, path.voltage)
     slope, receiver_delay, latch_delay = receiver(setup, vdd, threshold)
     return Blocks(vdd, timing.clock_to_enr, timing.window, timing.wordline_time, timing.wordline_drive,

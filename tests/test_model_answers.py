@@ -289,6 +289,18 @@ def test_a_measured_read_that_does_not_complete_fails(reads, rises):
     assert math.isfinite(timing.clock_to_enr) == rises
 
 
+@pytest.mark.parametrize("reached", [0.0, 0.9])
+def test_a_measured_read_of_another_row_fails(reached):
+    # ENR rises and falls in time, and row 15 never rises or stops short of its rail
+    table = clocked_table(VDD, [(0.3 * NS, 2.5 * NS)] * 3)
+    measured = table["time"] >= MEASURED
+    table["v(rwl15)"] = np.where(measured, np.minimum(table["v(rwl15)"], reached * VDD), table["v(rwl15)"])
+    table["v(rwlb15)"] = VDD - table["v(rwl15)"]
+    timing = model.periphery_timing(table, VDD, MEASURED)
+    assert not timing.completed and timing.window == 0.0
+    assert timing.clock_to_enr == pytest.approx(0.3 * NS, abs=1 * PS)
+
+
 def test_periphery_sweep_stops_below_a_supply_whose_read_does_not_complete(tmp_path):
     supplies = [1.2, 1.0, 0.8, 0.6]
     setup = HandSetup(tmp_path, {})

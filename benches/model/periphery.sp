@@ -6,10 +6,14 @@ outread model block: clock to ENR and back, and ENR to the far read wordline of 
 * wires at the corner's cap factor, set by the model from the extracted column and the
 * slice's generated netlist; LE and LEB carry the generated control block's own
 .param c_rwl=0 c_rwlb=0 c_enr=0 c_rbl=0
-* 200 MHz reads of row 15, of which the read after the first cycles is measured. The input
-* latches power up near mid-rail, and at 0.9 V and -40 C LE is too slow to write them in the
-* first cycle, so two reads go ahead
+* 200 MHz reads, of which the read after the first cycles is measured. The input latches power
+* up near mid-rail, and at 0.9 V and -40 C LE is too slow to write them in the first cycle, so
+* two reads go ahead
 .param t_ramp=0.5n t_clock=1n t_period=5n t_edge=0.1n t_high=2.5n cycles=2
+* the reads ahead select row 0 and the measured one row 15, with the address switched about
+* t_su ahead of its edge as in the access bench, so that the measured read reaches row 15 only
+* through input latches that LE has written
+.param t_su=0.4n
 
 * supplies and clock scale with vlevel, which the loop below alters, so the circuit is parsed once
 vlevel level 0 {vdd}
@@ -23,8 +27,11 @@ bclock clk_src 0 v = v(level) * v(phase)
 xclock clk clk_src vddb 0 sg13g2_buf_8
 xhigh high vddb 0 sg13g2_tiehi
 xlow low vddb 0 sg13g2_tielo
+vaddress address_phase 0 pwl(0 0 {t_clock+cycles*t_period-t_su-t_edge/2} 0 {t_clock+cycles*t_period-t_su+t_edge/2} 1)
+baddress address_src 0 v = v(level) * v(address_phase)
+xaddress address address_src vddb 0 sg13g2_buf_8
 
-xctrl clk high low high high high high
+xctrl clk high low address address address address
 + low low low low low low low low low low low low low low low low
 + al0 al1 al2 al3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
@@ -58,7 +65,8 @@ set wr_singlescale
 set wr_vecnames
 * the model writes the supplies into this line, from the top down. A lower supply only slows
 * the gates, so the sweep stops after the first supply at which the measured read does not
-* complete: ENR never rises after its clock edge, or it has not fallen by the next one
+* complete: ENR never rises after its clock edge, it has not fallen by the next one, or the
+* far row's pass gate is never driven to within 5 % of the supply
 foreach supply $SUPPLIES
   alter vlevel dc = $supply
   * a cycle ends once ENR has fallen after the clock; ngspice warns that the breakpoint on
@@ -72,10 +80,17 @@ foreach supply $SUPPLIES
   let measured = time ge measured_edge
   let enr_peak = vecmax(v(enr) * measured)
   let enr_end = v(enr)[length(time) - 1]
+  * the lower of RWL15 and the supply less RWLB15
+  let pass_gap = v(rwl15) - supply_level + v(rwlb15)
+  let drive = (v(rwl15) + supply_level - v(rwlb15) - abs(pass_gap)) / 2
+  let drive_peak = vecmax(drive * measured)
   if enr_peak < supply_level / 2
     break
   end
   if enr_end > supply_level / 2
+    break
+  end
+  if drive_peak < 0.95 * supply_level
     break
   end
   delete all
