@@ -90,8 +90,8 @@ signoff writes for the bench. The decks are in ``benches/model/``.
    * - ``periphery.sp``
      - control block and row decoder, the far row's 16 columns of gate load and its wire (16 times
        the extracted column's RWL15 and RWLB15 capacitance), and the 16 receivers and output
-       latches on ENR with the slice's ENR wire; three 200 MHz reads of row 15 at each supply of
-       the sweep, from the top down, of which the third is measured
+       latches on ENR with the slice's ENR wire; three 200 MHz reads at each supply of the sweep,
+       from the top down, two of row 0 and then the measured one of row 15
      - :math:`t_{CLK \to ENR}`, :math:`T_{ENR}` and :math:`w(t)`
    * - ``readpath.sp``
      - a selected cell storing each value, one receiver with its holder released and one with it
@@ -119,9 +119,17 @@ start at all. Two whole cycles therefore go ahead of the measured one, and the m
 deck that measures its first cycle. The runs behind this are in the note "Model wire loads
 behind the slice", section "Clock to ENR at ss_cold".
 
-The measured read completes when ENR rises after its clock edge and falls before the next one.
-The deck stops after the first supply, from the top down, at which it does not, because a lower
-supply only slows the gates. That supply and every one below it count as reads that never
+The reads ahead select row 0. The address switches to row 15 about 0.4 ns (the access bench's
+``t_su``) ahead of the measured edge, through a kit buffer as in the access bench, so the
+measured read reaches row 15 only when LE has opened the input latches in time. With a fixed
+address the latches could keep their power-up state and read another row, or read row 15 at a
+supply where LE no longer opens them, depending on how they powered up (note "Model wire loads
+behind the slice", section "The far row at low supply").
+
+The measured read completes when ENR rises after its clock edge and falls before the next one,
+and the far row's pass-gate drive reaches 95 % of the supply before the clock falls. The deck
+stops after the first supply, from the top down, at which it does not, because a lower supply
+only slows the gates. That supply and every one below it count as reads that never
 complete, and ``periphery_supplies`` gives the number simulated. ENR still high from the read
 before at the measured edge also counts as a read that does not complete. The deck parses the
 circuit once and changes only the supply between runs.
@@ -206,7 +214,7 @@ Running
 
    * - Command
      - Result
-   * - ``signoff sim signoff/outread.toml model --corner tt -j 2``
+   * - ``signoff sim signoff/outread.toml model --corner tt``
      - the bench at one corner, in ``build/signoff/outread.sim.model/spec/model/tt/``
    * - ``make model``
      - the model at tt over VDD 0.9 to 1.32 V and RBL loads 1 to 4
@@ -221,8 +229,8 @@ infinite access there.
 Agreement with the transistors
 ------------------------------
 
-At the corners of ``signoff/outread.toml`` (``signoff sim signoff/outread.toml model --corner C
--j 2``, model against the access bench on the slice with the extracted column):
+At the corners of ``signoff/outread.toml`` (``signoff sim signoff/outread.toml model --corner
+C``, model against the access bench on the slice with the extracted column):
 
 .. list-table::
    :header-rows: 1
@@ -234,38 +242,42 @@ At the corners of ``signoff/outread.toml`` (``signoff sim signoff/outread.toml m
      - Error (%)
      - Vmin (V)
    * - tt
-     - 0.2441
-     - 1.3693
-     - 1.3241
-     - 3.41
-     - 0.949
+     - 0.2472
+     - 1.3057
+     - 1.2711
+     - 2.72
+     - 0.937
    * - ss_cold
-     - 0.3836
-     - 2.3901
-     - 2.3963
-     - 1.64
-     - 1.046
+     - 0.3908
+     - 2.2590
+     - 2.2398
+     - 1.22
+     - 1.049
    * - ff_hot
-     - 0.1806
-     - 0.9169
-     - 0.9117
-     - 1.49
-     - 0.804
+     - 0.1837
+     - 0.8845
+     - 0.8632
+     - 2.46
+     - 0.795
    * - sf_hot
-     - 0.3094
-     - 1.7525
-     - 1.7099
-     - 2.49
-     - 0.928
+     - 0.3130
+     - 1.7310
+     - 1.6669
+     - 3.85
+     - 0.927
    * - fs_hot
-     - 0.3151
-     - 1.6956
-     - 1.6988
-     - 0.33
-     - 0.908
+     - 0.3192
+     - 1.6282
+     - 1.5963
+     - 2.01
+     - 0.907
 
-Vmin is set by the read window at every corner. The model's clock to ENR is that of the
-periphery deck with the schematic control block and row decoder.
+The model's clock to ENR is that of the periphery deck with the schematic control block and row
+decoder. Vmin comes from the far row's read at every corner. At ff_hot, sf_hot and fs_hot the
+read window sets it. At tt and ss_cold the highest failing supply (0.9 V and 1.0 V) is one at
+which LE opens the input latches too late for the address of the measured read, so row 15 is
+not read there. At ss_cold the read window at 1.05 V is close to failing as well (0.77 failing
+bits expected in 32 kb).
 
 The check points of ``make model`` (``signoff sim benches/model.toml model_sweep --corner tt``,
 model against the slice with the extracted column). The error is the worse edge's, so it can
@@ -283,28 +295,36 @@ exceed the difference of the worse edges' times.
    * - fitted
      - 1.2
      - 1
-     - 1.1920
-     - 1.1842
-     - 2.20
+     - 1.3057
+     - 1.2711
+     - 2.72
    * - double load
      - 1.2
      - 2
-     - 1.4079
-     - 1.3786
-     - 2.12
+     - 1.5940
+     - 1.5615
+     - 2.94
    * - quadruple load
      - 1.2
      - 4
-     - 1.8133
-     - 1.7873
-     - 3.96
+     - 2.1407
+     - 2.1143
+     - 8.89
    * - low supply
      - 1.0
      - 1
-     - 1.9247
-     - 1.9045
-     - 1.08
+     - 2.1086
+     - 2.0784
+     - 1.82
 
-The model's rising edge is 1.1 to 2.2 % slower than the slice's at every point. Its falling
-edge is within 1.1 % at loads 1 and 2 and at 1.0 V, and 4.0 % slow at four times the load
-(1.6792 ns against 1.6152 ns).
+The model is slower than the slice on both edges at every point. Its rising edge is 1.2 to 2.7 %
+slow. Its falling edge is 1.8 to 2.9 % slow at loads 1 and 2 and at 1.0 V, and 8.9 % slow at
+four times the load (1.9603 ns against 1.8003 ns). The model starts a falling read from VDD.
+At four times the load the access bench's RBL stood at 1.080 V to 1.087 V at the clock edge of
+each falling read of row 15. The read of a 1 before it had left RBL at 0.78 V when ENR fell, and
+the engaged holder had not pulled it further up by then (scratch copy of the check point's access
+deck with RBL saved). At the drawn load RBL stood at 1.188 V to 1.199 V. The shorter swing makes
+the slice's falling read faster than the model's.
+
+At 0.9 V the far row's read does not complete at tt, so ``access_sweep.csv`` gives an infinite
+access there at every load.
