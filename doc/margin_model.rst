@@ -173,7 +173,8 @@ coefficient is one sigma. A device model that lacks a term stops the bench.
      - 2 nm
 
 W and L are in um in the area terms. The PDK draws W and L once for an instance, so m does not
-divide their sigma.
+divide their sigma. The sigmas below are those that ``statistics_sensitivity.csv`` of the model
+bench at ss_cold lists for the drawn sizes.
 
 .. list-table::
    :header-rows: 1
@@ -189,26 +190,31 @@ divide their sigma.
      - 0.15/0.5
      - 8.0
      - 1.20
-   * - cell MPD1, MPD2, MA1, MA2, MRN, MTN
+   * - cell MPD1, MPD2, MA1, MA2, MRN
      - NMOS
      - 0.2/0.13
      - 24.2
      - 3.10
+   * - cell MTN
+     - NMOS
+     - 0.3/0.13
+     - 19.7
+     - 2.53
    * - cell MRP
      - PMOS
-     - 0.4/0.25
-     - 7.0
-     - 1.04
+     - 0.6/0.35
+     - 4.8
+     - 0.72
    * - cell MTP
      - PMOS
-     - 0.3/0.25
-     - 8.0
-     - 1.20
+     - 0.45/0.3
+     - 6.0
+     - 0.90
    * - receiver MRP
      - PMOS
-     - 0.3/0.13
-     - 11.1
-     - 1.67
+     - 0.45/0.13
+     - 9.1
+     - 1.36
    * - receiver MRN
      - NMOS
      - 0.9/0.13
@@ -310,9 +316,10 @@ bench with a non-zero exit and no figures. The files written are:
 Results
 -------
 
-The model bench, ``signoff sim signoff/outread.toml model --corner CORNER -j 2``, cell and
-receiver schematic, read path with the extracted column. Vmin is set by the read window at every
-corner. A cell margin's Vmin of 0.50 V is the bottom of the sweep, so it is a bound.
+The model bench, ``signoff sim signoff/outread.toml model --corner CORNER``, cell and receiver
+schematic, read path with the extracted column. Vmin comes from the read at every corner (the
+access model's "Agreement with the transistors" says which part of it fails). A Vmin written
+≤ 0.50 is the bottom of the sweep, so it is a bound.
 
 .. list-table::
    :header-rows: 1
@@ -325,49 +332,58 @@ corner. A cell margin's Vmin of 0.50 V is the bottom of the sweep, so it is a bo
      - sf_hot
      - fs_hot
    * - vmin_v (V)
-     - 0.917
-     - 1.054
-     - 0.783
-     - 0.905
-     - 0.872
+     - 0.937
+     - 1.049
+     - 0.795
+     - 0.927
+     - 0.907
    * - Vmin of bwm / hsnm / fight alone (V)
-     - 0.512 / 0.50 / 0.50
-     - 0.660 / 0.50 / 0.530
-     - 0.50 / 0.50 / 0.50
-     - 0.524 / 0.50 / 0.50
-     - 0.50 / 0.50 / 0.50
+     - 0.512 / ≤ 0.50 / ≤ 0.50
+     - 0.660 / ≤ 0.50 / 0.609
+     - ≤ 0.50 / ≤ 0.50 / ≤ 0.50
+     - 0.524 / ≤ 0.50 / 0.523
+     - ≤ 0.50 / ≤ 0.50 / ≤ 0.50
+   * - Vmin of the held RBL alone (V)
+     - ≤ 0.50
+     - ≤ 0.50
+     - ≤ 0.50
+     - ≤ 0.50
+     - ≤ 0.50
    * - read window margin at the corner's supply (ln)
-     - 1.20
-     - 0.530
-     - 1.61
-     - 0.846
-     - 0.947
+     - 1.11
+     - 0.400
+     - 1.56
+     - 0.732
+     - 0.861
    * - held RBL margin at the corner's supply (ln)
-     - 10.3
-     - 15.9
-     - 5.11
-     - 5.43
-     - 6.14
+     - 10.5
+     - 15.6
+     - 5.24
+     - 5.49
+     - 6.36
    * - fight ratio at mean - 3 sigma
-     - 8.39
-     - 6.38
-     - 14.5
-     - 10.8
-     - 9.84
+     - 9.02
+     - 7.30
+     - 9.80
+     - 7.98
+     - 10.6
    * - supplies at which the periphery was simulated
-     - 14
+     - 11
      - 9
-     - 17
-     - 16
-     - 14
+     - 15
+     - 12
+     - 12
 
 Comparison with Monte Carlo
 ---------------------------
 
 The linear margins were compared with 300 mismatch samples of the benches, each run with
-``signoff sim signoff/outread.toml BENCH --corner CORNER --samples 300 -j 2``. The sample sigma
-of 300 samples is uncertain by about 4 %. The fight ratio is log-normal, so its mean and sigma in
-the table are exp(mu + sigma^2/2) and that mean times sqrt(exp(sigma^2) - 1).
+``signoff sim signoff/outread.toml BENCH --corner CORNER --samples 300``. The sample sigma of
+300 samples is uncertain by about 4 %. The fight ratio is log-normal, so its mean and sigma in
+the table are exp(mu + sigma^2/2) and that mean times sqrt(exp(sigma^2) - 1). The fight was run
+on the present read port. The write margin and the hold SNM were run before the read port was
+widened, on the same storage devices, and the model bench on the present design gives the same
+bwm at ss_cold as then.
 
 .. list-table::
    :header-rows: 1
@@ -378,27 +394,30 @@ the table are exp(mu + sigma^2/2) and that mean times sqrt(exp(sigma^2) - 1).
      - Samples: mean / sigma / mean - 3 sigma
      - Model: mean / sigma / mean - 3 sigma
    * - bwm (mV), ss_cold
-     - ``bwm --corner ss_cold``, schematic
+     - ``bwm --corner ss_cold``, schematic, earlier read port
      - 354.3 / 19.4 / 296.0
      - 353.5 / 20.6 / 291.6
    * - hsnm (mV), ff_hot at 1.08 V
-     - ``hsnm --corner ff_hot --at vdd=1.08``, schematic
+     - ``hsnm --corner ff_hot --at vdd=1.08``, schematic, earlier read port
      - 357.8 / 12.2 / 321.1
      - 358.7 / 12.0 / 322.8
    * - fight ratio, ss_cold
-     - ``fight --corner ss_cold``, extracted column
-     - 7.20 / 0.345 / 6.17
-     - 7.35 / 0.344 / 6.32
+     - ``fight --corner ss_cold -j 1``, extracted column
+     - 8.33 / 0.365 / 7.24
+     - 8.39 / 0.387 / 7.23
    * - fight ratio, ss_cold
-     - ``fight --corner ss_cold --schematic``
-     - 7.27 / 0.364 / 6.17
-     - 7.35 / 0.344 / 6.32
+     - ``fight --corner ss_cold --schematic -j 1``
+     - 8.37 / 0.362 / 7.28
+     - 8.39 / 0.387 / 7.23
 
-The model's fight mean on the side that pulls RBL up is 0.012 to 0.021 in ln above the samples',
-which the linear model does not capture, so its ``fight_ratio_mean_minus_3sigma`` is about 2 %
-above the samples' exp(mean - 3 sigma). The read window and the held RBL have no Monte Carlo
-comparison.
+In ln, the model's fight has a mean of 2.1259 and a sigma of 0.0461 at ss_cold, against 2.1194
+and 0.0438 for the samples on the extracted column and 2.1235 and 0.0434 on the schematic. Its
+``fight_ratio_mean_minus_3sigma`` of 7.30 is therefore the samples' exp(mean - 3 sigma) on the
+extracted column (7.30), and 0.5 % below that on the schematic (7.34). The read window and the
+held RBL have no Monte Carlo comparison.
 
 With the fault ``strong_holder`` (the holder's MHPL and MHNL drawn at 0.15/0.13 um) patched into
-a copy of the project, the bench printed ``fight_ratio_mean_minus_3sigma = 0.906`` at ss_cold
-(schematic), so the row ``model_fight_ratio`` fails on its value.
+a copy of the project and built with ``make netlist layout pex``, the bench printed
+``fight_ratio_mean_minus_3sigma = 0.720`` at ss_cold (``signoff sim signoff/outread.toml model
+--corner ss_cold``, extracted column), so the row ``model_fight_ratio`` fails on its value. It
+printed ``vmin_v = inf`` as well, because the fight fails at the top of the sweep.
