@@ -371,6 +371,13 @@ standby bench at ff_hot.
        array's standby at mean plus 3 sigma from each cell device's leakage and mismatch.
      - row ``standby_current_mismatch`` at ff_hot, and the 30-sample run of ``make mc``
 
+After the repairs a clean-clone ``.ci/run`` with an empty HOME passed in 1531 s: SIGNOFF PASS on
+the column, and SIGNOFF OPEN on the macro with only the listed fault miss open. Every binding
+row was met, the array's standby with mismatch at 0.857 uA (0.9 uA row), the neighbour kick at
+32.3 mV at worst (sf_hot, 50 mV row) and the model's access within 4.51 % of the transistors
+(sf_hot, 15 % row). The stretch rows of Vmin and of the read energy ratio stay missed and listed.
+``make mc`` gave 0.854 uA at mean plus 3 sigma over 30 samples of the macro's standby bench.
+
 Review of the read-port change
 ------------------------------
 

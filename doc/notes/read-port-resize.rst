@@ -257,3 +257,11 @@ apply. There the cells' leakage into the held RBL is below 1 nA and changes sign
 sample, so the ratio has no useful mean and standard deviation (mean minus 3 sigma came out
 negative), while the lowest ratio of the 30 samples was 1387 against the row's 3. The row is
 judged at ff_hot, where the leakage is largest.
+
+Cost in power
+-------------
+
+The wider read gates on RWL and RWLB and the wider read row driver switch on every read. In the
+clean-clone CI run after the resize, the macro's average power at tt is 288.3 uW (limit 400 uW,
+239.3 uW before), and a read of repeated data costs 61.7 % of a read of alternating data at tt
+(56.1 % before, stretch row 40 %).

@@ -29,50 +29,60 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | bit errors, function bench (slice, 48 bits read) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bit errors, walking one on the macro (256 bits read) | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, every input at t_su (access bench, 10 reads) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.184 | 2.022 | 1.978 | 0.837 | 1.528 | 1.524 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1241 | 593.8 | 604.6 | 1513 | 959.9 | 942.7 |
-| RWL to RWLB skew at the far column (ps) | extracted | | 8.7 | 8.8 | 9.0 | 13.8 | 26.1 | 3.9 |
-| fight ratio, cell against the engaged holder | extracted | 4 min | 9.09 | 7.12 | | 16.14 | 11.72 | 10.68 |
-| holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 21830 | 27495 | | 210.6 | 316.9 | 512.7 |
+| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.276 | 2.238 | 2.212 | 0.864 | 1.671 | 1.599 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1186 | 419.4 | 408.7 | 1520 | 823.8 | 930.1 |
+| RWL to RWLB skew at the far column (ps) | extracted | | 14.1 | 8.8 | 15.0 | 16.8 | 26.1 | 15.8 |
+| fight ratio, cell against the engaged holder | extracted | 4 min | 9.99 | 8.36 | | 11.29 | 9.73 | 11.60 |
+| holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 689.5 | 805.0 | | 391.5 | 2254 | 387.8 |
 | receiver output flips in 1 us holds | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bitline write margin, mean - 3 sigma of 30 samples (mV) | schematic | 120 min at ss_cold | | 295.8 | | | | |
 | hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | schematic | 150 min at ff_hot | | | | 324.4 | | |
-| standby current, array (uA) | extracted | 1.0 at ff_hot | | | | 0.902 | | |
-| standby current, whole macro (uA) | extracted | | | | | 2.92 | | |
-| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 239.3 | | | | | |
-| read energy, alternating data (fJ a read) | extracted | | 1476 | 1178 | | 1941 | 1213 | 1212 |
-| read energy, repeated data (fJ a read) | extracted | | 829 | 674 | | 1072 | 679 | 677 |
-| repeated over alternating read energy (%) | extracted | 40 (stretch) | 56.1 | 57.2 | | 55.2 | 56.0 | 55.8 |
+| standby current, array (uA) | extracted | 1.0 at ff_hot | | | | 0.735 | | |
+| standby current, array, mean + 3 sigma with mismatch (uA) | schematic cell, statistical | 0.9 at ff_hot | | | | 0.857 | | |
+| standby current, whole macro (uA) | extracted | | | | | 2.97 | | |
+| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 288.3 | | | | | |
+| read energy, alternating data (fJ a read) | extracted | | 1721 | 1424 | | 2213 | 1409 | 1402 |
+| read energy, repeated data (fJ a read) | extracted | | 1062 | 893 | | 1325 | 868 | 863 |
+| repeated over alternating read energy (%) | extracted | 40 (stretch) | 61.7 | 62.7 | | 59.9 | 61.6 | 61.6 |
 | bit errors, drawn column alone, every row both ways (33 bits) | extracted | 0 | 0 | 0 | | 0 | | |
-| read access, worst edge (ns) | model | | 1.161 | 1.991 | | 0.827 | 1.512 | 1.478 |
-| model against the extracted column, access (%) | model | 15 | 2.59 | 3.94 | | 1.14 | 0.99 | 3.02 |
-| Vmin, fewer than one failing bit expected in 32 kb (V) | model | 0.9 (stretch) | 0.512 | 0.660 | | 0.5 or lower | 0.524 | 0.5 or lower |
-| fight ratio, mean - 3 sigma, cell and schematic receiver (ratio) | model | | | 6.38 | | | | |
+| held RBL kick while both neighbours write (mV) | extracted, three columns | 50 max | 15.7 | 13.6 | | 25.5 | 32.3 | 21.7 |
+| receiver flips while both neighbours write | extracted, three columns | 0 | 0 | 0 | | 0 | 0 | 0 |
+| read access, worst edge (ns) | model | | 1.310 | 2.256 | | 0.893 | 1.746 | 1.627 |
+| model against the extracted column, access (%) | model | 15 | 2.66 | 1.04 | | 3.36 | 4.51 | 1.88 |
+| Vmin, fewer than one failing bit expected in 32 kb, from write margin, hold SNM, fight, read window and held RBL (V) | model | 0.9 (stretch) | 0.937 | 1.049 | | 0.798 | 0.930 | 0.904 |
+| fight ratio, mean - 3 sigma, cell and schematic receiver (ratio) | model | 4 min at ss_cold | | 7.30 | | | | |
 | March C- bench, tests failed | RTL | 0 | 0 | | | | | |
-| stock flow at 200 MHz, worst slack over slow and fast corners, 5 % derate (ns) | routed | 0 min | 0.148 | | | | | |
+| stock flow at 200 MHz, worst slack over slow and fast corners, 5 % derate (ns) | routed | 0 min | 0.113 | | | | | |
 | stock flow, detailed-route violations | routed | 0 | 0 | | | | | |
+| stock flow, antenna violations after repair | routed | 0 | 0 | | | | | |
 
-The mismatch rows of the held read bitline sit where the corner and crossing runs gave the
-lowest ratio. The fight ratio with 30 samples at fs, 1.08 V, -40 C is 5.28 at mean less
-3 sigma (limit 4), and the holder to leakage ratio with 30 samples at ff_hot is 160.9 (limit 3),
-both on the extracted column. The input hold margin to a kit flip-flop launch at ff, 1.32 V,
--40 C is 99.9 ps (the project's row asks for 50 ps). The drawn column is DRC clean, matches
-its schematic in LVS, and covers 284.68 um2 (5.86 um by 48.58 um). The runs of every block at
-the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
-passives against the transistors) are in `doc/crossings.rst`. The clean-clone CI run took 1495 s
-of wall time on 8 cores.
+The mismatch rows sit where the corner and crossing runs gave the lowest ratio. The fight
+ratio with 30 samples at fs, 1.08 V, -40 C is 6.10 at mean less 3 sigma (limit 4), and the
+holder to leakage ratio with 30 samples at ff_hot is 316.6 (limit 3), both on the extracted
+column. The array's standby with mismatch comes from the `leakage` bench, which shifts each cell
+device's leakage by its mismatch; 30 samples of the macro's standby bench (`make mc`) gave
+0.854 uA at mean plus 3 sigma against its 0.857 uA. The input hold margin to a kit flip-flop
+launch at ff, 1.32 V, -40 C is 55.9 ps (the project's row asks for 50 ps). The drawn column is
+DRC clean, matches its schematic in LVS, and covers 310.00 um2 (6.01 um by 51.58 um). The runs of
+every block at the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at
+-40 C, and the passives against the transistors) are in `doc/crossings.rst`, which gives the
+read path's crossings again after the read-port resize. The clean-clone CI run took 1531 s of
+wall time on 8 cores.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its view and run, the margin
 distributions of the 300-sample `make mc` runs beside the model's, and the model's sweeps. It
 was written by `make datasheet` from the outputs of that CI run and of `make mc` and `make
-model` on the circuits of the same commit. The
-model's Vmin at ff_hot and fs_hot is the bottom of its supply sweep, 0.5 V, where fewer than one
-failing bit is still expected. The planted faults of the macro configuration are the holder
-drawn too strong, caught by the model's fight ratio (0.906 against at least 4 at ss_cold), and
-the March controller counting up in its down elements, caught by the March bench (4 tests
-failed). The write accesses drawn like the pull-ups raise the write margin instead of lowering
-it, so that fault stays a listed miss.
+model` on the circuits of the same commit. The model's Vmin counts a bit as failing where its
+write margin, hold SNM or fight ratio fails, where its read does not settle inside the ENR window
+at 200 MHz, or where the held RBL loses to leakage; it is 0.8 to 1.05 V, set by the read at every
+corner, and misses the 0.9 V stretch row but at ff_hot. The planted faults of the macro
+configuration are the holder drawn too strong in the schematic and the layout, caught by the
+model's fight ratio (0.720 against at least 4 at ss_cold), the storage pull-ups drawn with width
+and length exchanged, caught by the array's standby with mismatch (1.492 uA against at most
+0.9 uA at ff_hot), and the March controller counting up in its down elements, caught by the
+March bench (6 tests failed). The write accesses drawn like the pull-ups raise the write margin
+instead of lowering it, so that fault stays a listed miss.
 
 The N-curve of the cell (WWL high, both write bitlines at VDD) is not judged by a row, because
 the cell never meets that condition: the write drivers drive WBL and WBLB from D and its
@@ -85,16 +95,16 @@ signoff/outread.toml ncurve --corner CORNER`:
 | ss_cold | 400 | 39.9 | 540 | -2.58 |
 | ff_hot | five crossings, no single answer (`doc/notes/ncurve-extra-crossings.rst`) | | | |
 
-The stretch energy ratio is missed: a read of repeated data costs 55 to 57 % of a read of
+The stretch energy ratio is missed: a read of repeated data costs 60 to 63 % of a read of
 alternating data, because ENR, the wordlines and the rest of the periphery switch on every read
 whatever the data. Three attempts at the periphery's energy are recorded in
 `doc/notes/energy-ratio-attempts.rst`. Two landed and took the ratio at tt from 56.0 % to
 54.3 %, and the split of a repeated read there shows that sizing alone cannot reach 40 %. The
 replica row then got the wires of a drawn row (`doc/notes/control-wire-loads.rst`), which
-brought it back to 56.1 %. The design's own
-targets are missed too. Access is 1.19 ns against a 1.0 ns target at tt and 2.02 ns against
-2.0 ns at ss_cold, well inside the 4.0 ns limit, and the array's standby current is 0.90 uA
-against a 0.6 uA target. Unmet rows and parts not built yet are
+brought it back to 56.1 %. The read-port resize (`doc/notes/read-port-resize.rst`), with wider
+read gates on the wordlines and a wider read row driver, took it to 61.7 %. The design's own targets are missed too. Access is
+1.28 ns against a 1.0 ns target at tt and 2.24 ns against 2.0 ns at ss_cold, well inside the
+4.0 ns limit, and the array's standby current is 0.73 uA against a 0.6 uA target. Unmet rows and parts not built yet are
 listed in `signoff/pending`.
 
 ## Set-up and use
@@ -306,7 +316,7 @@ and its lowest failing bit. An unknown bit on Q fails like a wrong one.
 
 | Q timing at the controller | value |
 |---|---|
-| Q budget, latest valid Q after CLK rising (`q_budget_ns`) | 4.0 ns, the specification's read access limit, 1.98 ns above the worst extracted access |
+| Q budget, latest valid Q after CLK rising (`q_budget_ns`) | 4.0 ns, the specification's read access limit, 1.76 ns above the worst extracted access (2.238 ns at ss_cold) |
 | Q hold, earliest change of Q after CLK rising (`q_hold_ns`) | 0.10 ns |
 
 Both figures are set once, in `flow/constraint.sdc`. The flow times Q's input paths against
