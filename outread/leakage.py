@@ -3,16 +3,14 @@
 import argparse
 import csv
 import math
-import os
 import sys
-import time
 from collections import Counter
 from pathlib import Path
 
 import numpy as np
 
 from outread import patterns
-from outread.simdata import DataError, read_table
+from outread.simdata import DataError, read_table, serve_bench
 from outread.statistics import (CELL, PARAMETERS, StatisticsError, header_temperature, instance,
                                 kit_mismatch, logical_lines, mismatch_library, mismatch_terms,
                                 read_subcircuit, run_ngspice, shifted_subcircuit, term_sigmas,
@@ -388,26 +386,9 @@ def main(argv=None):
                         help="shift only the threshold of each device")
     arguments = parser.parse_args(argv)
 
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"leakage: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-
-    started = time.monotonic()
     parameters = ("threshold",) if arguments.threshold_only else PARAMETERS
-    try:
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
-                      float(os.environ["SIGNOFF_VDD"]), parameters)
-    except (StatisticsError, DataError, OSError, ValueError) as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"leakage_seconds = {time.monotonic() - started:.3g}")
-    return 0
+    return serve_bench("leakage", lambda *inputs: run(*inputs, parameters),
+                       (StatisticsError, DataError, OSError, ValueError))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,9 @@
 """SPICE numbers and ngspice wrdata tables, shared by the access and margin models."""
 
+import os
 import re
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -38,3 +41,28 @@ def read_table(path, needed):
     if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
         raise DataError(f"{path}: a row has the wrong number of values, or one is not finite")
     return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+BENCH_ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+
+
+def serve_bench(name, compute, errors):
+    """Run a command bench's computation on signoff's environment and print its figures."""
+    missing = [key for key in BENCH_ENVIRONMENT if not os.environ.get(key)]
+    if missing:
+        print(f"{name}: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+
+    started = time.monotonic()
+    try:
+        figures = compute(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                          os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
+                          float(os.environ["SIGNOFF_VDD"]))
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"{name}_seconds = {time.monotonic() - started:.3g}")
+    return 0

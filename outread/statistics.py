@@ -3,18 +3,16 @@
 import argparse
 import csv
 import math
-import os
 import re
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from outread import margins
-from outread.simdata import DataError, spice_number
+from outread.simdata import DataError, serve_bench, spice_number
 from outread.simdata import read_table as read_wrdata
 
 CELL = "outread_cell"
@@ -946,25 +944,7 @@ def main(argv=None):
     parser.add_argument("mode", choices=["bench"])
     parser.parse_args(argv)
 
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"statistics: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-
-    started = time.monotonic()
-    try:
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
-                      float(os.environ["SIGNOFF_VDD"]))
-    except (StatisticsError, DataError, margins.MarginError, OSError, ValueError) as error:
-        print(f"statistics: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"statistics_seconds = {time.monotonic() - started:.3g}")
-    return 0
+    return serve_bench("statistics", run, (StatisticsError, DataError, margins.MarginError, OSError, ValueError))
 
 
 if __name__ == "__main__":
