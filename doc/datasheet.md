@@ -74,14 +74,14 @@ CE, WE, A and D are sampled at CLK rising and the operation runs while CLK is hi
 
 | figure | view | run | limit | tt | ss_cold | ss_cold, 105 C | ff_hot | ff_hot, -40 C | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup time applied, every input to CLK rising, t_su (ns) | extracted | macro sign-off, access | – | 0.3994 | 0.3947 | 0.3959 | 0.3987 | – | 0.397 | 0.3991 |
+| setup time applied, every input to CLK rising, t_su (ns) | extracted | macro sign-off, access | – | 0.3997 | 0.3952 | 0.3969 | 0.3988 | – | 0.3973 | 0.3972 |
 | bit errors, every input switched t_su before CLK rising | extracted | macro sign-off, access | at most 0 | 0 | 0 | – | 0 | – | 0 | 0 |
-| hold time, every input after CLK rising, t_h (ps) | extracted | macro sign-off, hold | – | – | – | – | – | 0 | – | – |
-| hold margin to a kit flip-flop launch (ps) | extracted | macro sign-off, hold | at least 50 at ff_hot, -40 C | – | – | – | – | 99.94 | – | – |
-| read access, CLK to Q, Q rising (ns) | extracted | macro sign-off, access | – | 1.166 | 2.022 | 1.959 | 0.7743 | – | 1.509 | 1.458 |
-| read access, CLK to Q, Q falling (ns) | extracted | macro sign-off, access | – | 1.184 | 2.019 | 1.978 | 0.8366 | – | 1.528 | 1.524 |
-| read access, CLK to Q, worst edge (ns) | extracted | macro sign-off, access | at most 4 at ss_cold; at most 4 at ss_cold, 105 C | 1.184 | 2.022 | 1.978 | 0.8366 | – | 1.528 | 1.524 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | macro sign-off, access | at least 250; at least 250 at ss_cold, 105 C | 1241 | 593.8 | 604.6 | 1513 | – | 959.9 | 942.7 |
+| hold time, every input after CLK rising, t_h (ps) | extracted | macro sign-off, hold | – | – | – | – | – | 43.75 | – | – |
+| hold margin to a kit flip-flop launch (ps) | extracted | macro sign-off, hold | at least 50 at ff_hot, -40 C | – | – | – | – | 55.92 | – | – |
+| read access, CLK to Q, Q rising (ns) | extracted | macro sign-off, access | – | 1.276 | 2.238 | 2.212 | 0.8354 | – | 1.671 | 1.599 |
+| read access, CLK to Q, Q falling (ns) | extracted | macro sign-off, access | – | 1.247 | 2.209 | 2.147 | 0.8639 | – | 1.621 | 1.597 |
+| read access, CLK to Q, worst edge (ns) | extracted | macro sign-off, access | at most 4 at ss_cold; at most 4 at ss_cold, 105 C | 1.276 | 2.238 | 2.212 | 0.8639 | – | 1.671 | 1.599 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | macro sign-off, access | at least 250; at least 250 at ss_cold, 105 C | 1186 | 419.4 | 408.7 | 1520 | – | 823.8 | 930.1 |
 | bit errors, pattern set at a 5 ns cycle (slice) | extracted | macro sign-off, function | at most 0; at most 0 at ss_cold, 105 C | 0 | 0 | 0 | 0 | – | 0 | 0 |
 | bits read, pattern set (slice) | extracted | macro sign-off, function | – | 48 | 48 | 48 | 48 | – | 48 | 48 |
 | bit errors, walking one at a 5 ns cycle (macro) | extracted | macro sign-off, walk | at most 0 | 0 | 0 | – | 0 | – | 0 | 0 |
@@ -93,12 +93,12 @@ The standby testbench sets every cell, RBL and output latch, stops the clock and
 
 | figure | view | run | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| average power, random reads and writes at 200 MHz (uW) | extracted | macro sign-off, power | at most 400 at tt | 239.3 | – | – | – | – |
-| standby current, array, clock stopped (uA) | extracted | macro sign-off, standby | at most 1 at ff_hot | – | – | 0.9018 | – | – |
-| standby current, whole macro, clock stopped (uA) | extracted | macro sign-off, standby | – | – | – | 2.918 | – | – |
-| read energy, alternating data (fJ a read) | extracted | macro sign-off, energy | – | 1476 | 1178 | 1941 | 1213 | 1212 |
-| read energy, repeated data (fJ a read) | extracted | macro sign-off, energy | – | 828.8 | 674.2 | 1072 | 678.9 | 676.7 |
-| repeated over alternating read energy (%) | extracted | macro sign-off, energy | at most 40 (stretch) | 56.14 (missed, stretch) | 57.24 (missed, stretch) | 55.23 (missed, stretch) | 55.98 (missed, stretch) | 55.85 (missed, stretch) |
+| average power, random reads and writes at 200 MHz (uW) | extracted | macro sign-off, power | at most 400 at tt | 288.3 | – | – | – | – |
+| standby current, array, clock stopped (uA) | extracted | macro sign-off, standby | at most 1 at ff_hot | – | – | 0.7346 | – | – |
+| standby current, whole macro, clock stopped (uA) | extracted | macro sign-off, standby | – | – | – | 2.972 | – | – |
+| read energy, alternating data (fJ a read) | extracted | macro sign-off, energy | – | 1721 | 1424 | 2213 | 1409 | 1402 |
+| read energy, repeated data (fJ a read) | extracted | macro sign-off, energy | – | 1062 | 893.1 | 1325 | 868.5 | 863.4 |
+| repeated over alternating read energy (%) | extracted | macro sign-off, energy | at most 40 (stretch) | 61.71 (missed, stretch) | 62.72 (missed, stretch) | 59.9 (missed, stretch) | 61.63 (missed, stretch) | 61.57 (missed, stretch) |
 
 ## Margins
 
@@ -112,17 +112,17 @@ Each margin is judged at mean less 3 sigma of its mismatch samples. The macro si
 | hold SNM (mV) | schematic | macro sign-off, hsnm | ff_hot, 1.08 V | 30 | 362.6 | 12.73 | 324.4 | at least 150 |
 | hold SNM (mV) | schematic | Monte Carlo, hsnm | ff_hot, 1.08 V | 300 | 357.8 | 12.24 | 321.1 | at least 150 |
 | hold SNM (mV) | model | macro sign-off, model | ff_hot, 1.08 V | – | 358.7 | 11.96 | 322.8 | at least 150 |
-| fight ratio | extracted | macro sign-off, fight | fs_hot, -40 C | 30 | 5.971 | 0.2287 | 5.285 | at least 4 |
-| fight ratio | extracted | Monte Carlo, fight | ss_cold, -40 C | 300 | 7.202 | 0.3453 | 6.167 | at least 4 |
-| holder to leakage ratio | extracted | macro sign-off, rblleak | ff_hot | 30 | 206.2 | 15.09 | 160.9 | at least 3 |
-| holder to leakage ratio | extracted | Monte Carlo, rblleak | ff_hot | 300 | 208.4 | 12.79 | 170 | at least 3 |
+| fight ratio | extracted | macro sign-off, fight | fs_hot, -40 C | 30 | 6.88 | 0.2583 | 6.105 | at least 4 |
+| fight ratio | extracted | Monte Carlo, fight | ss_cold, -40 C | 300 | 8.334 | 0.3647 | 7.24 | at least 4 |
+| holder to leakage ratio | extracted | macro sign-off, rblleak | ff_hot | 30 | 392.6 | 25.33 | 316.6 | at least 3 |
+| holder to leakage ratio | extracted | Monte Carlo, rblleak | ff_hot | 300 | 388 | 26.06 | 309.8 | at least 3 |
 
 The model's fight margin is the natural log of the cell's read current over the holder's current, on the cell and the receiver alone, while the samples are of the extracted column. The table compares the logs.
 
 | run | view | where | samples | mean of ln ratio | sigma of ln ratio | ratio at mean - 3 sigma |
 |---|---|---|---|---|---|---|
-| Monte Carlo, fight | extracted | ss_cold, -40 C | 300 | 1.973 | 0.04789 | 6.232 |
-| macro sign-off, model | model, cell and receiver | ss_cold, 1.08 V | – | 1.994 | 0.04684 | 6.38 |
+| Monte Carlo, fight | extracted | ss_cold, -40 C | 300 | 2.119 | 0.04383 | 7.3 |
+| macro sign-off, model | model, cell and receiver | ss_cold, 1.08 V | – | 2.126 | 0.04606 | 7.299 |
 
 ![margin distributions](datasheet_margins.png)
 
@@ -134,12 +134,12 @@ RBL has three failures of its own instead of those of a precharged bitline. The 
 
 | figure | view | run | limit | tt | ss_cold | ss_cold, 105 C | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| fight ratio, cell against the engaged holder | extracted | macro sign-off, fight | at least 4 | 9.086 | 7.12 | – | 16.14 | 11.72 | 10.68 |
-| holder to leakage ratio, 16 cells against the holder | extracted | macro sign-off, rblleak | at least 3 | 21830 | 27495 | – | 210.6 | 316.9 | 512.7 |
+| fight ratio, cell against the engaged holder | extracted | macro sign-off, fight | at least 4 | 9.994 | 8.358 | – | 11.29 | 9.728 | 11.6 |
+| holder to leakage ratio, 16 cells against the holder | extracted | macro sign-off, rblleak | at least 3 | 689.5 | 805 | – | 391.5 | 2254 | 387.8 |
 | receiver output flips in 1 us holds | extracted | macro sign-off, rblleak | at most 0 | 0 | 0 | – | 0 | 0 | 0 |
-| RWL to RWLB skew at the far column (ps) | extracted | macro sign-off, access | – | 8.72 | 8.77 | 8.95 | 13.78 | 26.12 | 3.87 |
+| RWL to RWLB skew at the far column (ps) | extracted | macro sign-off, access | – | 14.07 | 8.76 | 15 | 16.79 | 26.05 | 15.83 |
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | macro sign-off, skew | at most 0 | 0 | 0 | – | 0 | 0 | 0 |
-| largest slow-down of RWL to receiver output with +-50 ps of skew (ps) | extracted | macro sign-off, skew | – | 12.38 | 15.35 | – | 11.05 | 15.43 | 11 |
+| largest slow-down of RWL to receiver output with +-50 ps of skew (ps) | extracted | macro sign-off, skew | – | 10.67 | 14.62 | – | 9 | 13.07 | 9.63 |
 
 ## Model
 
@@ -147,22 +147,25 @@ The Python model (`outread/model.py`) integrates RBL from the cell and holder cu
 
 | figure | view | run | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| model read access, worst edge (ns) | model | macro sign-off, model | – | 1.161 | 1.991 | 0.8271 | 1.512 | 1.478 |
-| transistor read access, worst edge (ns) | extracted | macro sign-off, model | – | 1.184 | 2.022 | 0.8366 | 1.528 | 1.524 |
-| model against transistors, access (%) | model and extracted | macro sign-off, model | at most 15 | 2.59 | 3.94 | 1.14 | 0.99 | 3.02 |
-| model Vmin, fewer than one failing bit in 32 kb (V) | model | macro sign-off, model | at most 0.9 (stretch) | 0.5125 | 0.6598 | 0.5 | 0.5241 | 0.5 |
+| model read access, worst edge (ns) | model | macro sign-off, model | – | 1.31 | 2.256 | 0.893 | 1.746 | 1.627 |
+| transistor read access, worst edge (ns) | extracted | macro sign-off, model | – | 1.276 | 2.238 | 0.8639 | 1.671 | 1.599 |
+| model against transistors, access (%) | model and extracted | macro sign-off, model | at most 15 | 2.66 | 1.04 | 3.36 | 4.51 | 1.88 |
+| model Vmin, fewer than one failing bit in 32 kb (V) | model | macro sign-off, model | at most 0.9 (stretch) | 0.9367 (missed, stretch) | 1.049 (missed, stretch) | 0.7977 | 0.9299 (missed, stretch) | 0.9044 (missed, stretch) |
 
 `make model` sweeps the model at tt against supply and RBL load (`build/model/access_sweep.csv`), and checks points of the sweep against the access testbench on the slice with the extracted column, whose RBL is loaded with the extra capacitance (`build/model/access_checks.csv`).
 
 | point | VDD (V) | RBL load (x) | model (ns) | transistors (ns) | error (%) |
 |---|---|---|---|---|---|
-| fitted | 1.2 | 1 | 1.161 | 1.184 | 2.59 |
-| double_load | 1.2 | 2 | 1.313 | 1.379 | 5.35 |
-| low_supply | 1 | 1 | 1.877 | 1.905 | 3.53 |
+| fitted | 1.2 | 1 | 1.31 | 1.276 | 2.66 |
+| double_load | 1.2 | 2 | 1.599 | 1.563 | 3.05 |
+| quadruple_load | 1.2 | 4 | 2.146 | 2.111 | 9.1 |
+| low_supply | 1 | 1 | 2.111 | 2.077 | 1.99 |
 
 ![read access against supply and RBL load](datasheet_access.png)
 
 Read access against supply and against RBL load at tt. Lines are the model (`make model`), points the transistors on the slice with the extracted column.
+
+The model finds no access at 0.9 V with 1 times the load, 0.9 V with 1.5 times the load, 0.9 V with 2 times the load, 0.9 V with 3 times the load, 0.9 V with 4 times the load, where RBL settles short of the receiver threshold.
 
 ![expected failing bits against VDD](datasheet_bitfail.png)
 
@@ -175,11 +178,11 @@ The March C- controller (`rtl/outread_march.sv`) runs on a row-stripe data backg
 | figure | view | run | limit | value |
 |---|---|---|---|---|
 | March C- tests failed (cocotb against the model memory, Icarus reset test) | RTL | macro sign-off, bist | at most 0 at tt | 0 |
-| worst slack at 200 MHz, slow and fast Liberty corners, 5 % derate (ns) | routed layout | macro sign-off, flow | at least 0 at tt | 0.1479 |
-| setup slack, slow corner (ns) | routed layout | macro sign-off, flow | – | 0.5165 |
-| hold slack, slow corner (ns) | routed layout | macro sign-off, flow | – | 0.2123 |
-| setup slack, fast corner (ns) | routed layout | macro sign-off, flow | – | 1.684 |
-| hold slack, fast corner (ns) | routed layout | macro sign-off, flow | – | 0.1479 |
+| worst slack at 200 MHz, slow and fast Liberty corners, 5 % derate (ns) | routed layout | macro sign-off, flow | at least 0 at tt | 0.1134 |
+| setup slack, slow corner (ns) | routed layout | macro sign-off, flow | – | 0.6718 |
+| hold slack, slow corner (ns) | routed layout | macro sign-off, flow | – | 0.1813 |
+| setup slack, fast corner (ns) | routed layout | macro sign-off, flow | – | 0.8665 |
+| hold slack, fast corner (ns) | routed layout | macro sign-off, flow | – | 0.1134 |
 | detailed-route violations | routed layout | macro sign-off, flow | at most 0 at tt | 0 |
 
 ## Column layout
@@ -188,9 +191,9 @@ The column (16 cells, the receiver and the write driver) is drawn by the Magic T
 
 | figure | view | run | value |
 |---|---|---|---|
-| area (um2) | drawn layout | column sign-off | 284.7 |
-| DRC | drawn layout | column sign-off | pass (outread_column: pass, no violation) |
-| LVS | drawn layout against the schematic | column sign-off | pass (outread_column: pass, 176 devices and 54 ports match) |
+| area (um2) | drawn layout | column sign-off | 310 |
+| DRC | drawn layout | column sign-off | pass (outread_column: pass, no violation; outread_three_columns: pass, no violation) |
+| LVS | drawn layout against the schematic | column sign-off | pass (outread_column: pass, 176 devices and 54 ports match; outread_three_columns: pass, 528 devices and 60 ports match) |
 
 | figure | view | run | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -210,31 +213,35 @@ Macro sign-off (`signoff run signoff/outread.toml`):
 |---|---|---|---|---|---|---|
 | `no_bit_errors_typical` | `function.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
 | `no_bit_errors` | `function.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `read_access` | `access.t_access_ns` | at most 4 ns | 2.022 ns | ss_cold | extracted | met |
+| `read_access` | `access.t_access_ns` | at most 4 ns | 2.238 ns | ss_cold | extracted | met |
 | `write_margin` | `bwm.bwm_mv` | at least 120 mV | 295.8 mV | ss_cold, mean - 3 sigma of 30 samples | schematic | met |
 | `hold_snm` | `hsnm.hsnm_mv` | at least 150 mV | 324.4 mV | ff_hot, 1.08 V, mean - 3 sigma of 30 samples | schematic | met |
-| `standby_current` | `standby.i_array_ua` | at most 1 uA | 0.9018 uA | ff_hot | extracted | met |
-| `average_power` | `power.p_avg_uw` | at most 400 uW | 239.3 uW | tt | extracted | met |
-| `model_access_agreement` | `model.access_error_pct` | at most 15 % | 3.94 % | ss_cold | model and extracted | met |
-| `model_vmin` | `model.vmin_v` | at most 0.9 V (stretch) | 0.6598 V | ss_cold | model | met (stretch) |
-| `read_energy_ratio` | `energy.repeat_to_alternate_pct` | at most 40 % (stretch) | 57.24 % | ss_cold | extracted | missed (stretch) |
+| `standby_current` | `standby.i_array_ua` | at most 1 uA | 0.7346 uA | ff_hot | extracted | met |
+| `average_power` | `power.p_avg_uw` | at most 400 uW | 288.3 uW | tt | extracted | met |
+| `model_access_agreement` | `model.access_error_pct` | at most 15 % | 4.51 % | sf_hot | model and extracted | met |
+| `model_vmin` | `model.vmin_v` | at most 0.9 V (stretch) | 1.049 V | ss_cold | model | missed (stretch) |
+| `read_energy_ratio` | `energy.repeat_to_alternate_pct` | at most 40 % (stretch) | 62.72 % | ss_cold | extracted | missed (stretch) |
 | `logic_bench` | `bist.failures` | at most 0 tests | 0 tests | tt | RTL | met |
-| `logic_slack` | `flow.worst_slack_ns` | at least 0 ns | 0.1479 ns | tt | routed layout | met |
+| `logic_slack` | `flow.worst_slack_ns` | at least 0 ns | 0.1134 ns | tt | routed layout | met |
 | `logic_routed` | `flow.route_violations` | at most 0 violations | 0 violations | tt | routed layout | met |
 | `no_bit_errors_ss_hot` | `function.bit_errors` | at most 0 bits | 0 bits | ss_cold, 105 C | extracted | met |
-| `read_access_ss_hot` | `access.t_access_ns` | at most 4 ns | 1.978 ns | ss_cold, 105 C | extracted | met |
+| `read_access_ss_hot` | `access.t_access_ns` | at most 4 ns | 2.212 ns | ss_cold, 105 C | extracted | met |
 | `macro_bit_errors` | `walk.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
 | `setup_bit_errors` | `access.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `read_window_slack` | `access.window_slack_ps` | at least 250 ps | 593.8 ps | ss_cold | extracted | met |
-| `read_window_slack_ss_hot` | `access.window_slack_ps` | at least 250 ps | 604.6 ps | ss_cold, 105 C | extracted | met |
-| `fight_ratio` | `fight.fight_ratio` | at least 4 | 7.12 | ss_cold | extracted | met |
-| `fight_ratio_mismatch` | `fight.fight_ratio` | at least 4 | 5.285 | fs_hot, -40 C, mean - 3 sigma of 30 samples | extracted | met |
-| `holder_to_leak_ratio` | `rblleak.holder_to_leak_ratio` | at least 3 | 210.6 | ff_hot | extracted | met |
-| `holder_to_leak_ratio_mismatch` | `rblleak.holder_to_leak_ratio` | at least 3 | 160.9 | ff_hot, mean - 3 sigma of 30 samples | extracted | met |
+| `read_window_slack` | `access.window_slack_ps` | at least 250 ps | 419.4 ps | ss_cold | extracted | met |
+| `read_window_slack_ss_hot` | `access.window_slack_ps` | at least 250 ps | 408.7 ps | ss_cold, 105 C | extracted | met |
+| `fight_ratio` | `fight.fight_ratio` | at least 4 | 8.358 | ss_cold | extracted | met |
+| `fight_ratio_mismatch` | `fight.fight_ratio` | at least 4 | 6.105 | fs_hot, -40 C, mean - 3 sigma of 30 samples | extracted | met |
+| `holder_to_leak_ratio` | `rblleak.holder_to_leak_ratio` | at least 3 | 387.8 | fs_hot | extracted | met |
+| `holder_to_leak_ratio_mismatch` | `rblleak.holder_to_leak_ratio` | at least 3 | 316.6 | ff_hot, mean - 3 sigma of 30 samples | extracted | met |
 | `rxo_flips` | `rblleak.rxo_flips` | at most 0 crossings | 0 crossings | tt | extracted | met |
 | `skew_bit_errors` | `skew.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `hold_margin_fast_cold` | `hold.hold_margin_ps` | at least 50 ps | 99.94 ps | ff_hot, -40 C | extracted | met |
-| `model_fight_ratio` | `model.fight_ratio_mean_minus_3sigma` | at least 4 | 6.38 | ss_cold | model | met |
+| `hold_margin_fast_cold` | `hold.hold_margin_ps` | at least 50 ps | 55.92 ps | ff_hot, -40 C | extracted | met |
+| `logic_antennas` | `flow.antenna_violations` | at most 0 violations | 0 violations | tt | routed layout | met |
+| `model_fight_ratio` | `model.fight_ratio_mean_minus_3sigma` | at least 4 | 7.299 | ss_cold | model | met |
+| `standby_current_mismatch` | `leakage.i_array_mean_plus_3sigma_ua` | at most 0.9 uA | 0.8572 uA | ff_hot | schematic | met |
+| `neighbour_rbl_kick` | `neighbour.rbl_kick_mv` | at most 50 mV | 32.26 mV | sf_hot | schematic | met |
+| `neighbour_rxo_flips` | `neighbour.rxo_flips` | at most 0 crossings | 0 crossings | tt | schematic | met |
 
 Column sign-off (`signoff run signoff/outread_column.toml`):
 
