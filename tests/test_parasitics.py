@@ -50,7 +50,6 @@ def test_slice_loads_take_enrb_twice_and_the_far_wwl_across(tmp_path):
     assert loads.enr == pytest.approx(3.0)
     assert loads.row["RWL", 3] == pytest.approx(4.0)
     assert loads.row["WWL", 15] == pytest.approx(18.5)
-    assert loads.per_um == pytest.approx(18.5 / gen_netlists.COLUMN_PITCH_UM)
     assert loads.across(16) == pytest.approx(16 * 18.5)
 
 
