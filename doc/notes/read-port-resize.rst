@@ -231,18 +231,18 @@ Results of the drawn design
      - ff_hot
      - 316.6
      - 3 min
-   * - hold_margin_fast_cold (``hold``)
+   * - hold_margin_fast_cold (``hold``, clean-clone CI run)
      - ff, 1.32 V, -40 C
-     - 59.2 ps
+     - 55.9 ps
      - 50 min
 
 Every figure in this section is from ``signoff sim signoff/outread.toml BENCH --corner C`` on the
 slice with the extracted column at the cap corner, but the ``leakage`` figure, which comes from
 the cell's schematic. The slice's wordline loads of the other 15 columns and of the replica row
-(``outread_wlload`` and ``outread_wlcap``) had kept the first read port's MTN and MTP. They now
-follow the cell, which a test checks, and the ss_cold figures above were run after that
-correction. The figures at the other corners were run before it. It moved the slack at ss_cold
-by 2.7 ps and at ss, 1.08 V, 105 C by 0.7 ps.
+(``outread_wlload`` and ``outread_wlcap``) had kept the first read port's MTN and MTP
+(``stale-wordline-loads.rst``). The ss_cold figures above and the hold margin, from the
+clean-clone CI run, were run after that correction, and the figures at the other corners before
+it.
 
 Lesson
 ------
@@ -262,6 +262,6 @@ Cost in power
 -------------
 
 The wider read gates on RWL and RWLB and the wider read row driver switch on every read. In the
-clean-clone CI run after the resize, the macro's average power at tt is 288.3 uW (limit 400 uW,
+clean-clone CI run after the resize (the macro with the extracted column), the macro's average power at tt is 288.3 uW (limit 400 uW,
 239.3 uW before), and a read of repeated data costs 61.7 % of a read of alternating data at tt
 (56.1 % before, stretch row 40 %).

@@ -61,9 +61,9 @@ The mismatch rows sit where the corner and crossing runs gave the lowest ratio. 
 ratio with 30 samples at fs, 1.08 V, -40 C is 6.10 at mean less 3 sigma (limit 4), and the
 holder to leakage ratio with 30 samples at ff_hot is 316.6 (limit 3), both on the extracted
 column. The array's standby with mismatch comes from the `leakage` bench, which shifts each cell
-device's leakage by its mismatch; 30 samples of the macro's standby bench (`make mc`) gave
-0.854 uA at mean plus 3 sigma against its 0.857 uA. The input hold margin to a kit flip-flop
-launch at ff, 1.32 V, -40 C is 55.9 ps (the project's row asks for 50 ps). The drawn column is
+device's leakage by its mismatch (schematic cell); 30 samples of the macro's standby bench on the
+extracted column (`make mc`) gave 0.854 uA at mean plus 3 sigma against its 0.857 uA. The input hold margin to a kit flip-flop
+launch at ff, 1.32 V, -40 C is 55.9 ps on the slice with the extracted column (the project's row asks for 50 ps). The drawn column is
 DRC clean, matches its schematic in LVS, and covers 310.00 um2 (6.01 um by 51.58 um). The runs of
 every block at the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at
 -40 C, and the passives against the transistors) are in `doc/crossings.rst`, which gives the
@@ -102,7 +102,7 @@ whatever the data. Three attempts at the periphery's energy are recorded in
 54.3 %, and the split of a repeated read there shows that sizing alone cannot reach 40 %. The
 replica row then got the wires of a drawn row (`doc/notes/control-wire-loads.rst`), which
 brought it back to 56.1 %. The read-port resize (`doc/notes/read-port-resize.rst`), with wider
-read gates on the wordlines and a wider read row driver, took it to 61.7 %. The design's own targets are missed too. Access is
+read gates on the wordlines and a wider read row driver, took it to 61.7 % (clean-clone CI run, extracted column). The design's own targets are missed too, in the same run. Access is
 1.28 ns against a 1.0 ns target at tt and 2.24 ns against 2.0 ns at ss_cold, well inside the
 4.0 ns limit, and the array's standby current is 0.73 uA against a 0.6 uA target. Unmet rows and parts not built yet are
 listed in `signoff/pending`.
