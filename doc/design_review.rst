@@ -354,14 +354,19 @@ standby bench at ff_hot.
        met, so it is not the row that judges it. The fault ``strong_holder`` now changes the
        layout with the schematic, so the extraction still matches and the model's fight ratio
        fails on its own figure. ``weak_access`` stays a listed miss.
-     - ``[[fault]]`` entries in ``signoff/outread.toml``
+     - ``[[fault]]`` entries in ``signoff/outread.toml``. In the clean-clone CI run
+       ``strong_pullups`` failed the row at 1.492 uA and ``strong_holder`` at a fight ratio of
+       0.720.
    * - W11
      - ``make typical`` failed on a fresh clone without the drawn column, ``make bist`` exited 0
        on failures, and antenna violations were printed but not judged.
      - serious
      - ``typical``, ``corners``, ``mc`` and ``check`` depend on ``layout``; ``make bist`` exits 1
        on a failed test; the row ``logic_antennas`` judges the flow's antenna count.
-     - the clean-clone CI run
+     - ``make typical`` on a fresh clone with an empty HOME, which drew the column and ended with 0 bit
+       errors at tt in 338 s; ``make bist`` on a clone
+       with the ``march_up`` fault applied exited 1 with 6 tests failed, and 0 on a clean one;
+       ``logic_antennas`` in the clean-clone CI run
    * - W12
      - The array's standby at ff_hot was 0.902 uA nominal and 0.980 uA mean over six mismatch
        samples, with one array over 1.0 uA.
