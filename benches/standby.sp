@@ -1,4 +1,4 @@
-outread standby: macro current with the clock stopped, every state set, checkerboard and its inverse
+outread standby: macro current with the clock stopped, every state set, worst of the checkerboard, its inverse and all ones against RBL low
 * the default sparse solver spends most of a run refactoring at -40 C, so use KLU
 .option klu
 .include $ROOT/spice/outread_ctrl.spice
@@ -81,9 +81,13 @@ xwire15 q15 0 cparasitic c=10f
 .control
 set num_threads=1
 
-* each pattern: the states hold through the run, then the current is averaged once settled
-foreach pattern 0 1
-  alterparam flipped = $pattern
+* each state holds through the run, and the current is averaged once settled
+set names = ( checkerboard inverse all_ones )
+set array_states = ( )
+set macro_states = ( )
+let index = 0
+foreach name $names
+  alterparam state = $&index
   reset
   tran 0.2n $&stop_time
   meas tran array_average avg i(vvdda) from=$&average_start to=$&stop_time
@@ -91,19 +95,18 @@ foreach pattern 0 1
   meas tran corner_cell find v(xdut.xcol0.xcell0_q) at=$&stop_time
   let array_ua = -array_average*1e6
   let macro_ua = -(array_average + periphery_average)*1e6
-  set array_ua_$pattern = "$&array_ua"
-  set macro_ua_$pattern = "$&macro_ua"
-  set corner_cell_$pattern = "$&corner_cell"
+  echo "cell_0_0_{$name}_v = $&corner_cell"
+  echo "i_array_{$name}_ua = $&array_ua"
+  echo "i_macro_{$name}_ua = $&macro_ua"
+  set array_states = ( $array_states "$&array_ua" )
+  set macro_states = ( $macro_states "$&macro_ua" )
+  let index = index + 1
 end
 
-compose array_both values $array_ua_0 $array_ua_1
-compose macro_both values $macro_ua_0 $macro_ua_1
-let i_array_ua = vecmax(array_both)
-let i_macro_ua = vecmax(macro_both)
-echo "cell_0_0_checkerboard_v = $corner_cell_0"
-echo "cell_0_0_inverse_v = $corner_cell_1"
-echo "i_array_checkerboard_ua = $array_ua_0"
-echo "i_array_inverse_ua = $array_ua_1"
+compose array_each values $array_states
+compose macro_each values $macro_states
+let i_array_ua = vecmax(array_each)
+let i_macro_ua = vecmax(macro_each)
 echo "i_array_ua = $&i_array_ua"
 echo "i_macro_ua = $&i_macro_ua"
 quit

@@ -51,7 +51,7 @@ def state_label(state):
 
 def cell_states(flipped):
     """The state of every cell of the standby bench, by word and bit."""
-    words, held, pins = patterns.standby_state(flipped)
+    words, held, pins = patterns.standby_state("inverse" if flipped else "checkerboard")
     return [(word >> bit & 1, pins >> bit & 1, held >> bit & 1)
             for word in words for bit in range(patterns.BITS)]
 

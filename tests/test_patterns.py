@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -102,31 +103,67 @@ def test_power_window_is_random_reads_and_writes_after_every_word():
     assert all(item.expected is not None for item in plan.reads)
 
 
-def test_standby_sets_every_cell_and_flips_with_the_pattern():
-    text = patterns.stimulus_text("standby")
+def standby_level(value, state):
+    """The level, 0 or 1, that a generated standby setting takes in one state."""
+    if value in ("0", "{vdd}"):
+        return int(value == "{vdd}")
+    match = re.fullmatch(r"\{vdd\*\((.*)\)\}", value)
+    assert match, value
+    choice = match.group(1)
+    while "?" in choice:
+        condition, rest = choice.split("?", 1)
+        chosen, choice = rest.split(":", 1)
+        if int(condition.removeprefix("state==")) == state:
+            return int(chosen)
+    return int(choice)
+
+
+def standby_settings():
     settings = {}
-    for line in text.splitlines():
+    for line in patterns.stimulus_text("standby").splitlines():
         if line.startswith(".ic"):
             for item in line.split()[1:]:
-                node, value = item.split("=")
+                node, value = item.split("=", 1)
                 settings[node] = value
+        elif line.startswith("vsrc_d"):
+            name, _, _, value = line.split()
+            settings[name] = value
+    return settings
+
+
+def test_standby_sets_every_cell_in_every_state():
+    settings = standby_settings()
     cells = [node for node in settings if node.endswith("_q)")]
     assert len(cells) == 256
-    for node in cells:
-        assert {settings[node], settings[node[:-1] + "b)"]} == {"{vdd*abs(0-flipped)}", "{vdd*abs(1-flipped)}"}
-    assert settings["v(xdut.xcol0.xcell0_q)"] == "{vdd*abs(0-flipped)}"
-    assert settings["v(xdut.xcol1.xcell0_q)"] == "{vdd*abs(1-flipped)}"
-    for column in range(16):
-        assert settings[f"v(xdut.xcol{column}.rbl)"] == settings[f"v(xdut.xcol{column}.xcell0_q)"]
-        assert settings[f"v(xdut.xolat{column}.x)"] == settings[f"v(xdut.xcol{column}.xcell0_qb)"]
+    for state, name in enumerate(patterns.STANDBY_STATES):
+        words, held, pins = patterns.standby_state(name)
+        for column in range(16):
+            for row in range(16):
+                node = f"v(xdut.xcol{column}.xcell{row}_q)"
+                assert standby_level(settings[node], state) == words[row] >> column & 1
+                assert standby_level(settings[node[:-1] + "b)"], state) == 1 - (words[row] >> column & 1)
+            rbl = standby_level(settings[f"v(xdut.xcol{column}.rbl)"], state)
+            assert rbl == held >> column & 1
+            assert standby_level(settings[f"v(xdut.xolat{column}.x)"], state) == 1 - rbl
+            assert standby_level(settings[f"vsrc_d{column}"], state) == pins >> column & 1
 
 
-def test_standby_state_is_a_checkerboard_and_its_inverse():
-    words, held, pins = patterns.standby_state(False)
-    flipped = patterns.standby_state(True)
+def test_standby_level_reads_each_state():
+    assert [standby_level("{vdd*(state==0?1:state==1?0:1)}", state) for state in range(3)] == [1, 0, 1]
+    assert [standby_level("{vdd}", state) for state in range(3)] == [1, 1, 1]
+    assert [standby_level("0", state) for state in range(3)] == [0, 0, 0]
+
+
+def test_standby_states_are_the_checkerboard_its_inverse_and_all_ones_against_rbl_low():
+    assert patterns.STANDBY_STATES == ("checkerboard", "inverse", "all_ones")
+    words, held, pins = patterns.standby_state("checkerboard")
+    inverse = patterns.standby_state("inverse")
     assert words[0] == 0xAAAA and words[1] == 0x5555
     assert (held, pins) == (words[0], words[15])
-    assert flipped[0] == [word ^ 0xFFFF for word in words]
+    assert inverse[0] == [word ^ 0xFFFF for word in words]
+    assert patterns.standby_state("all_ones") == ([0xFFFF] * 16, 0, 0)
+    with pytest.raises(ValueError):
+        patterns.standby_state("stripes")
 
 
 # stimulus
