@@ -14,6 +14,7 @@ vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
 xreset reset_b vddb 0 sg13g2_tiehi
 xclock clk clk_src vddb 0 sg13g2_buf_4
 xdrive_d d d_src vddb 0 sg13g2_buf_4
+xdrive_db db db_src vddb 0 sg13g2_buf_4
 xdrive_enr enr enr_src vddb 0 sg13g2_buf_4
 
 xdrive_wwl0 wwl0 wwl_src0 vddb 0 sg13g2_buf_4
@@ -66,7 +67,7 @@ xdrive_rwl15 rwl15 rwl_src15 vddb 0 sg13g2_buf_4
 xdrive_rwlb15 rwlb15 rwl_src15 vddb 0 sg13g2_inv_4
 
 * column, output latch and capture flip-flop
-xdut d enr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
+xdut d db enr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + rxo vdd vdda 0 outread_column
@@ -75,7 +76,7 @@ xcapture qcap clk q reset_b vddb 0 sg13g2_dfrbpq_1
 xwire q 0 cparasitic c=10f
 
 .csparam stop_time={t_stop}
-.save v(qcap) v(q) v(rxo) v(enr) v(d) v(clk)
+.save v(qcap) v(q) v(rxo) v(enr) v(d) v(db) v(clk)
 .control
 set num_threads=1
 tran 0.05n $&stop_time

@@ -6,6 +6,8 @@ outread fight: a selected cell's read path against the bus holder with RBL at th
 .param t_edge=50p
 .param rbl_start=0
 .param rbl_stop={vdd}
+.param t_data_lead=0.1n
+.param t_data_lag=0.3n
 * the clamp on RXO is a source behind this resistor: 1e15 ohm leaves RXO to the receiver while
 * the threshold is found, and 1 ohm holds the holder's gates at the held level while currents are read
 .param r_clamp=1e15
@@ -16,7 +18,12 @@ vvdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
 
 * sources behind the pin drivers
-vsrc_d d_src 0 pwl(0 0 {t_ramp} {vdd} 24n {vdd} {24n+t_edge} 0)
+* D and DB stay low but in a write, and the line for the written value rises just ahead of WWL
+* and falls after it, as the control block gates them
+vsrc_d d_src 0 pwl(0 0 {3n-t_data_lead} 0 {3n-t_data_lead+t_edge} {vdd}
++ {6n+t_data_lag} {vdd} {6n+t_data_lag+t_edge} 0)
+vsrc_db db_src 0 pwl(0 0 {25n-t_data_lead} 0 {25n-t_data_lead+t_edge} {vdd}
++ {28n+t_data_lag} {vdd} {28n+t_data_lag+t_edge} 0)
 vsrc_wwl wwl_src 0 pwl(0 0 3n 0 {3n+t_edge} {vdd} 6n {vdd} {6n+t_edge} 0
 + 25n 0 {25n+t_edge} {vdd} 28n {vdd} {28n+t_edge} 0)
 vsrc_rwl rwl_src 0 pwl(0 0 12n 0 {12n+t_edge} {vdd} 20n {vdd} {20n+t_edge} 0
@@ -28,6 +35,7 @@ vsrc_enr enr_src 0 pwl(0 0 16n 0 {16n+t_edge} {vdd} 24n {vdd} {24n+t_edge} 0
 
 * pin drivers
 xdrive_d d d_src vddb 0 sg13g2_buf_1
+xdrive_db db db_src vddb 0 sg13g2_buf_1
 xdrive_wwl wwl wwl_src vddb 0 sg13g2_buf_8
 xdrive_rwl rwl15 rwl_src vddb 0 sg13g2_buf_4
 xdrive_rwlb rwlb15 rwlb_src vddb 0 sg13g2_buf_4
@@ -36,7 +44,7 @@ xlow low vddb 0 sg13g2_tielo
 xhigh high vddb 0 sg13g2_tiehi
 
 * every row is written at once, and row 15 is read
-xdut d enr
+xdut d db enr
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + low low low low low low low low low low low low low low low rwl15
 + high high high high high high high high high high high high high high high rwlb15

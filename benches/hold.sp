@@ -75,7 +75,7 @@ xlaunch_load launch launch_latched high low vdd 0 outread_latch
 .csparam stray_limit={vdd/10}
 .csparam stop_time={t_stop}
 .save v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(d15) v(q) v(launch)
-+ v(xdut.xctrl.cel) v(xdut.xctrl.wel) v(xdut.al0) v(xdut.al1) v(xdut.al2) v(xdut.al3) v(xdut.dl15) v(xdut.xctrl.le)
++ v(xdut.xctrl.cel) v(xdut.xctrl.wel) v(xdut.al0) v(xdut.al1) v(xdut.al2) v(xdut.al3) v(xdut.xctrl.dq15) v(xdut.xctrl.le)
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
 + v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
@@ -114,7 +114,7 @@ repeat 8
   let latched = 0
   foreach edge 5 10 15 20 25
     let window = (time ge ($edge - 0.5)*1e-9)*(time le ($edge + 2)*1e-9)
-    foreach node xdut.xctrl.cel xdut.xctrl.wel xdut.al0 xdut.al1 xdut.al2 xdut.al3 xdut.dl15
+    foreach node xdut.xctrl.cel xdut.xctrl.wel xdut.al0 xdut.al1 xdut.al2 xdut.al3 xdut.xctrl.dq15
       let top = vecmax(v($node)*window - 10*(1 - window))
       let bottom = vecmin(v($node)*window + 10*(1 - window))
       let latched = latched + (top gt half)*(bottom lt half)

@@ -13,6 +13,9 @@ vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
 xdrive_d0 d0 d0_src vddb 0 sg13g2_buf_4
 xdrive_d1 d1 d1_src vddb 0 sg13g2_buf_4
 xdrive_d2 d2 d2_src vddb 0 sg13g2_buf_4
+xdrive_db0 db0 db0_src vddb 0 sg13g2_buf_4
+xdrive_db1 db1 db1_src vddb 0 sg13g2_buf_4
+xdrive_db2 db2 db2_src vddb 0 sg13g2_buf_4
 xdrive_enr enr enr_src vddb 0 sg13g2_buf_8
 xdrive_rwl15 rwl15 rwl_src15 vddb 0 sg13g2_buf_4
 xdrive_rwlb15 rwlb15 rwl_src15 vddb 0 sg13g2_inv_4
@@ -36,7 +39,7 @@ xdrive_wwl14 wwl14 wwl_src14 vddb 0 sg13g2_buf_4
 xdrive_wwl15 wwl15 wwl_src15 vddb 0 sg13g2_buf_4
 
 * three abutted columns, the middle one's receiver loaded by its output latch
-xdut d0 d1 d2 enr enr enr
+xdut d0 d1 d2 db0 db1 db2 enr enr enr
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + low low low low low low low low low low low low low low low rwl15
 + high high high high high high high high high high high high high high high rwlb15
@@ -50,7 +53,8 @@ xolat rxo1 enr q vdd 0 outread_olat
 .csparam zero_to={t_zero_to}
 .csparam stop_time={t_stop}
 .csparam toggles={toggles}
-.save v(xdut.xcol1_rbl) v(rxo1) v(xdut.xcol1_xcell0_q) v(xdut.xcol1_xcell15_q) v(xdut.xcol2_wbl) v(vdd)
+.save v(xdut.xcol1_rbl) v(rxo1) v(xdut.xcol1_xcell0_q) v(xdut.xcol1_xcell15_q) v(vdd)
+.save v(xdut.xcol0_wbl) v(xdut.xcol0_wblb) v(xdut.xcol2_wbl) v(xdut.xcol2_wblb)
 .control
 set num_threads=1
 tran 0.05n $&stop_time
@@ -79,10 +83,15 @@ let holding = (time ge one_from)*(time le one_to) + (time ge zero_from)*(time le
 let steps = abs(level[1,points-1] - level[0,points-2])*holding[1,points-1]
 let flips = floor(mean(steps)*length(steps) + 0.5)
 
-* the neighbour's WBL must toggle on every write, or the hold proves nothing
-let wbl_level = v(xdut.xcol2_wbl) gt half
-let wbl_steps = abs(wbl_level[1,points-1] - wbl_level[0,points-2])*holding[1,points-1]
-let toggled = floor(mean(wbl_steps)*length(wbl_steps) + 0.5)
+* crossings of VDD/2 by both neighbours' WBL and WBLB inside either hold
+* every write pulls one line of each pair low and restores it, which gives four crossings a
+* write, so a lower count shows a neighbour that did not drive its bitlines every time
+let toggled = 0
+foreach line xcol0_wbl xcol0_wblb xcol2_wbl xcol2_wblb
+  let wbl_level = v(xdut.$line) gt half
+  let wbl_steps = abs(wbl_level[1,points-1] - wbl_level[0,points-2])*holding[1,points-1]
+  let toggled = toggled + floor(mean(wbl_steps)*length(wbl_steps) + 0.5)
+end
 
 * a hold that did not start from the read level against the opposite stored value proves nothing
 if one_start < half
@@ -101,8 +110,8 @@ if zero_cells < half
   echo "neighbour: the middle cells did not store 1 during the hold of 0"
   let flips = flips + 1000
 end
-if toggled < 2*toggles
-  echo "neighbour: the right neighbour's WBL did not toggle on every write"
+if toggled < 2*4*toggles
+  echo "neighbour: the neighbours' write bitlines did not move on every write"
   let flips = flips + 1000
 end
 

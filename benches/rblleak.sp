@@ -15,6 +15,8 @@ outread rblleak: the bus holder holding RBL against 16 cells that store the oppo
 .param r_sweep=1e15
 .param r_pull=1e15
 .param r_clamp=1e15
+.param t_data_lead=0.1n
+.param t_data_lag=0.3n
 
 * hold of 1 ends at hold_one, hold of 0 at hold_zero
 .param hold_one={15n+t_hold}
@@ -27,8 +29,14 @@ vvdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vvddb vddb 0 pwl(0 0 {t_ramp} {vdd})
 
 * write 1 everywhere, read row 15, write 0 everywhere, hold; then the opposite
-vsrc_d d_src 0 pwl(0 0 {t_ramp} {vdd} 10n {vdd} {10n+t_edge} 0
-+ {hold_one+17n} 0 {hold_one+17n+t_edge} {vdd})
+* D and DB stay low but in a write, and the line for the written value rises just ahead of WWL
+* and falls after it, as the control block gates them
+vsrc_d d_src 0 pwl(0 0 {3n-t_data_lead} 0 {3n-t_data_lead+t_edge} {vdd}
++ {6n+t_data_lag} {vdd} {6n+t_data_lag+t_edge} 0
++ {hold_one+18n-t_data_lead} 0 {hold_one+18n-t_data_lead+t_edge} {vdd}
++ {hold_one+21n+t_data_lag} {vdd} {hold_one+21n+t_data_lag+t_edge} 0)
+vsrc_db db_src 0 pwl(0 0 {11n-t_data_lead} 0 {11n-t_data_lead+t_edge} {vdd}
++ {14n+t_data_lag} {vdd} {14n+t_data_lag+t_edge} 0)
 vsrc_wwl wwl_src 0 pwl(0 0 3n 0 {3n+t_edge} {vdd} 6n {vdd} {6n+t_edge} 0
 + 11n 0 {11n+t_edge} {vdd} 14n {vdd} {14n+t_edge} 0
 + {hold_one+18n} 0 {hold_one+18n+t_edge} {vdd} {hold_one+21n} {vdd} {hold_one+21n+t_edge} 0)
@@ -43,6 +51,7 @@ vsrc_enr enr_src 0 pwl(0 0 7n 0 {7n+t_edge} {vdd} 9.5n {vdd} {9.5n+t_edge} 0
 
 * pin drivers
 xdrive_d d d_src vddb 0 sg13g2_buf_1
+xdrive_db db db_src vddb 0 sg13g2_buf_1
 xdrive_wwl wwl wwl_src vddb 0 sg13g2_buf_8
 xdrive_rwl rwl15 rwl_src vddb 0 sg13g2_buf_4
 xdrive_rwlb rwlb15 rwlb_src vddb 0 sg13g2_buf_4
@@ -50,7 +59,7 @@ xdrive_enr enr enr_src vddb 0 sg13g2_buf_1
 xlow low vddb 0 sg13g2_tielo
 xhigh high vddb 0 sg13g2_tiehi
 
-xdut d enr
+xdut d db enr
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + low low low low low low low low low low low low low low low rwl15
 + high high high high high high high high high high high high high high high rwlb15

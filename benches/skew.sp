@@ -31,10 +31,17 @@ vsrc_clk clk_src 0 pwl(0 0 4.95n 0 5.05n {vdd} 7.2n {vdd}
 + 67.3n 0 69.95n 0 70.05n {vdd} 72.2n {vdd}
 + 72.3n 0 74.95n 0 75.05n {vdd} 77.2n {vdd}
 + 77.3n 0)
-vsrc_d d_src 0 pwl(0 0 14n 0 14.05n {vdd} 24n {vdd}
-+ 24.05n 0 34n 0 34.05n {vdd} 44n {vdd}
-+ 44.05n 0 54n 0 54.05n {vdd} 64n {vdd}
-+ 64.05n 0)
+* D and DB stay low but in a write, and the line for the written value rises just ahead of WWL
+* and falls after it, as the control block gates them
+vsrc_d d_src 0 pwl(0 0 15.2n 0 15.25n {vdd} 17.75n {vdd}
++ 17.8n 0 35.2n 0 35.25n {vdd} 37.75n {vdd}
++ 37.8n 0 55.2n 0 55.25n {vdd} 57.75n {vdd}
++ 57.8n 0)
+vsrc_db db_src 0 pwl(0 0 5.2n 0 5.25n {vdd} 7.75n {vdd}
++ 7.8n 0 25.2n 0 25.25n {vdd} 27.75n {vdd}
++ 27.8n 0 45.2n 0 45.25n {vdd} 47.75n {vdd}
++ 47.8n 0 65.2n 0 65.25n {vdd} 67.75n {vdd}
++ 67.8n 0)
 vsrc_wwl wwl_src 0 pwl(0 0 5.3n 0 5.35n {vdd} 7.45n {vdd}
 + 7.5n 0 15.3n 0 15.35n {vdd} 17.45n {vdd}
 + 17.5n 0 25.3n 0 25.35n {vdd} 27.45n {vdd}
@@ -71,6 +78,7 @@ vsrc_rwlb rwlb_src 0 pwl(0 0 {t_ramp} {vdd} {10.35n+lead_shift} {vdd} {10.35n+le
 * pin drivers
 xclock clk clk_src vddb 0 sg13g2_buf_4
 xdrive_d d d_src vddb 0 sg13g2_buf_1
+xdrive_db db db_src vddb 0 sg13g2_buf_1
 xdrive_wwl wwl15 wwl_src vddb 0 sg13g2_buf_4
 xdrive_enr enr enr_src vddb 0 sg13g2_buf_2
 xdrive_rwl rwl15 rwl_src vddb 0 sg13g2_buf_4
@@ -78,7 +86,7 @@ xdrive_rwlb rwlb15 rwlb_src vddb 0 sg13g2_buf_4
 xlow low vddb 0 sg13g2_tielo
 xhigh high vddb 0 sg13g2_tiehi
 
-xdut d enr
+xdut d db enr
 + low low low low low low low low low low low low low low low wwl15
 + low low low low low low low low low low low low low low low rwl15
 + high high high high high high high high high high high high high high high rwlb15

@@ -425,3 +425,54 @@ The figures below are from ``access`` on the extracted column of that copy.
      - minor
      - As C1. The drawn port keeps its gates on their own poly.
      - ``drc``, ``lvs``
+
+Review of the write-data gating
+-------------------------------
+
+The write data is gated in the control block, so that both bitlines stay high between writes
+and with the clock stopped (``doc/notes/standby-worst-state.rst``). One reviewer read this
+change with the specification and the plan, and ran the standby, leakage, fight and
+write-timing cases on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Every cell 1, D at 0000 and every RBL held 0 drew 1.172 uA at ff_hot.
+     - serious
+     - Write data gated, both bitlines high between writes: 0.950 uA.
+     - ``standby`` over three states
+   * - G2
+     - The column gained the port DB, and the benches that instantiate the column or the
+       three-column leaf directly still passed the old node list, so ``fight`` failed to parse.
+     - serious
+     - Every direct instance drives D and DB as the control block does, both low but in a
+       write.
+     - ``fight``, ``rblleak``, ``skew``, ``neighbour``, ``column`` and ``model`` at every corner
+   * - G3
+     - With both bitlines high, all ones gives 0.997 uA nominal and 1.136 uA at mean plus
+       3 sigma on the schematic cell at ff_hot, against the 0.9 uA row, and the mismatch row
+       still modelled WBLB as the complement of WBL over the checkerboard alone.
+     - serious
+     - The ``leakage`` bench models both bitlines high and takes the worst of the three states.
+       The row is listed as unmet, since three off NMOS at this kit's least leaking size already
+       take 0.67 uA.
+     - row ``standby_current_mismatch``, ``signoff/pending``
+   * - G4
+     - The gated data followed LEB, so at ss_cold the driven bitline fell 0.42 ns after WWL rose
+       and ENW to the cell flipping took 1.0 to 1.15 ns, inside the plan's 1.2 ns with little
+       margin.
+     - minor
+     - The drive starts from the buffered clock and ends on a lightly loaded not-LE, so it still
+       ends only after every wordline is low. ENW to the flip is 0.91 ns at ss_cold.
+     - ``function`` and ``access`` at ss_cold
+
+The reviewer found no fault in the clock-stopped state (LE high, so both lines low), in a
+no-operation cycle (WR low), in the gate polarities, or in the reads around a write at ss,
+1.08 V, 105 C and -40 C. A write at 55 % clock duty was not run.

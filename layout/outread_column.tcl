@@ -366,8 +366,6 @@ set top_n [expr {$y_vdd - 3.0}]
 set j0 0.25
 set h1 0.505
 set j1 0.76
-set h2 1.045
-set j2 1.33
 set j3 1.84
 set h3 2.095
 set j4 2.35
@@ -375,23 +373,20 @@ set y_db [expr {$y_vdd - 1.85}]
 set y_d [expr {$y_vdd - 2.08}]
 set y_bitvia [expr {$y_vdd - 0.89}]
 
-chain pdiff pdc $bottom_p -1 [list [list contact $j0] [list gate $h1 1.2 0.13] [list contact $j1] \
-    [list gate $h2 0.3 0.13] [list contact $j2]]
+chain pdiff pdc $bottom_p -1 [list [list contact $j0] [list gate $h1 1.2 0.13] [list contact $j1]]
 chain pdiff pdc $bottom_p -1 [list [list contact $j3] [list gate $h3 1.2 0.13] [list contact $j4]]
-chain ndiff ndc $top_n 1 [list [list contact $j0] [list gate $h1 0.6 0.13] [list contact $j1] \
-    [list gate $h2 0.15 0.13] [list contact $j2]]
+chain ndiff ndc $top_n 1 [list [list contact $j0] [list gate $h1 0.6 0.13] [list contact $j1]]
 chain ndiff ndc $top_n 1 [list [list contact $j3] [list gate $h3 0.6 0.13] [list contact $j4]]
-foreach x [list $h1 $h2 $h3] {
+foreach x [list $h1 $h3] {
     rect poly [expr {$x - 0.065}] [expr {$top_n + 0.3}] [expr {$x + 0.065}] [expr {$bottom_p - 0.4}]
 }
 
-# DB to the WBL inverter, D to the other two
+# DB to the WBL inverter, D to the WBLB inverter
 gate_tap [expr {$h1 + 0.1}] $y_db 0
-rect m1 [expr {$h1 + 0.1}] [expr {$y_db - 0.08}] $j2 [expr {$y_db + 0.08}]
-rect poly [expr {$h2 - 0.065}] [expr {$y_d - 0.065}] [expr {$h3 + 0.065}] [expr {$y_d + 0.065}]
+rect m1 [expr {$h1 + 0.02}] [expr {$y_db - 0.08}] [expr {$h1 + 0.72}] [expr {$y_db + 0.08}]
 gate_tap $j3 $y_d
 rect poly $j3 [expr {$y_d - 0.15}] [expr {$h3 + 0.065}] [expr {$y_d + 0.15}]
-foreach x [list $j0 $j2 $j4] {
+foreach x [list $j0 $j4] {
     rect m1 [expr {$x - 0.08}] [expr {$top_n + 0.15}] [expr {$x + 0.08}] [expr {$bottom_p - 0.15}]
 }
 
@@ -451,6 +446,7 @@ port VDD m1 [expr {$left + 0.2}] $y_vdd
 port ENR m2 [expr {$k1 + 0.1}] $y_enr
 port RXO m1 $k2 [expr {$y_enrb - 0.2}]
 port D m1 $j3 [expr {$y_d - 0.11}]
+port DB m1 [expr {$h1 + 0.1}] $y_db
 
 select top cell
 puts "outread_column: [box values] um"
@@ -472,6 +468,7 @@ for {set column 0} {$column < 3} {incr column} {
     port ENR$column m2 [expr {$x + $k1 + 0.1}] $y_enr
     port RXO$column m1 [expr {$x + $k2}] [expr {$y_enrb - 0.2}]
     port D$column m1 [expr {$x + $j3}] [expr {$y_d - 0.11}]
+    port DB$column m1 [expr {$x + $h1 + 0.1}] $y_db
 }
 
 select top cell

@@ -13,8 +13,8 @@ from outread import patterns
 from outread.simdata import DataError, read_table, serve_bench
 from outread.statistics import (CELL, PARAMETERS, StatisticsError, header_temperature, instance,
                                 kit_mismatch, logical_lines, mismatch_library, mismatch_terms,
-                                read_subcircuit, run_ngspice, shifted_subcircuit, term_sigmas,
-                                worst_moments)
+                                normal_cdf, read_subcircuit, run_ngspice, shifted_subcircuit,
+                                term_sigmas, worst_moments)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = patterns.WORDS * patterns.BITS
@@ -40,25 +40,24 @@ class LeakageError(StatisticsError):
 # states
 
 def every_state():
-    """Stored value, write bitline level (WBLB is its complement) and held RBL level."""
-    return [(stored, bitline, held) for stored in (0, 1) for bitline in (0, 1) for held in (0, 1)]
+    """Stored value and held RBL level. The write drivers hold WBL and WBLB at VDD in standby."""
+    return [(stored, held) for stored in (0, 1) for held in (0, 1)]
 
 
 def state_label(state):
-    stored, bitline, held = state
-    return f"q{stored}_wbl{bitline}_rbl{held}"
+    stored, held = state
+    return f"q{stored}_rbl{held}"
 
 
-def cell_states(flipped):
-    """The state of every cell of the standby bench, by word and bit."""
-    words, held, pins = patterns.standby_state("inverse" if flipped else "checkerboard")
-    return [(word >> bit & 1, pins >> bit & 1, held >> bit & 1)
-            for word in words for bit in range(patterns.BITS)]
+def cell_states(name):
+    """The state of every cell in one standby pattern, by word and bit."""
+    words, held, _ = patterns.standby_state(name)
+    return [(word >> bit & 1, held >> bit & 1) for word in words for bit in range(patterns.BITS)]
 
 
-def pattern_pairs():
-    """How many cells take each pair of states in the checkerboard and in its inverse."""
-    return Counter(zip(cell_states(False), cell_states(True)))
+def pattern_states():
+    """How many cells take each combination of states, one state in each standby pattern."""
+    return Counter(zip(*(cell_states(name) for name in patterns.STANDBY_STATES)))
 
 
 def vdda_loads(column_text, macro_text):
@@ -88,10 +87,10 @@ def vdda_loads(column_text, macro_text):
 # decks
 
 def sources(label, state, vdd):
-    stored, bitline, held = state
+    held = state[1]
     return [f"vvdda_{label} vdda_{label} 0 {vdd:.6g}",
-            f"vwbl_{label} wbl_{label} 0 {vdd * bitline:.6g}",
-            f"vwblb_{label} wblb_{label} 0 {vdd * (1 - bitline):.6g}",
+            f"vwbl_{label} wbl_{label} 0 {vdd:.6g}",
+            f"vwblb_{label} wblb_{label} 0 {vdd:.6g}",
             f"vrbl_{label} rbl_{label} 0 {vdd * held:.6g}",
             f"vrwlb_{label} rwlb_{label} 0 {vdd:.6g}"]
 
@@ -255,13 +254,13 @@ def gauss_points():
     return nodes, weights / math.sqrt(2 * math.pi)
 
 
-def array_moments(currents, pairs, column=0):
-    """Nominal, mean and covariance of the array current in both patterns.
+def array_moments(currents, cells, column=0):
+    """Nominal, mean and covariance of the array current in each pattern.
 
-    currents maps each state to (1 + 2 * terms, supplies) as shift_run gives it, and pairs
-    counts the cells by their state in the first and in the second pattern. Cells and terms
-    are independent. Each term's change is evaluated on a Gauss-Hermite grid, which gives its
-    mean and its covariance across the two states of one cell exactly for the log-normal form.
+    currents maps each state to (1 + 2 * terms, supplies) as shift_run gives it, and cells
+    counts the cells by their states, one in each pattern. Cells and terms are independent.
+    Each term's change is evaluated on a Gauss-Hermite grid, which gives its mean and its
+    covariance across the states of one cell exactly for the log-normal form.
     """
     nodes, weights = gauss_points()
     changes = {}
@@ -281,36 +280,76 @@ def array_moments(currents, pairs, column=0):
     if len(counts) != 1:
         raise LeakageError("the states have different numbers of mismatch terms")
 
-    nominal = np.zeros(2)
-    mean = np.zeros(2)
-    covariance = np.zeros((2, 2))
-    for (first, second), count in pairs.items():
-        if first not in changes or second not in changes:
-            missing = first if first not in changes else second
-            raise LeakageError(f"no currents for state {state_label(missing)}")
-        grids = [changes[first][1], changes[second][1]]
+    sizes = {len(states) for states in cells}
+    if len(sizes) != 1 or min(sizes) < 1:
+        raise LeakageError("every cell needs one state in each pattern")
+    size = sizes.pop()
+
+    nominal = np.zeros(size)
+    mean = np.zeros(size)
+    covariance = np.zeros((size, size))
+    for states, count in cells.items():
+        missing = [state for state in states if state not in changes]
+        if missing:
+            raise LeakageError(f"no currents for state {state_label(missing[0])}")
+        grids = [changes[state][1] for state in states]
         means = [grid @ weights for grid in grids]
-        for side, state in enumerate((first, second)):
-            nominal[side] += count * changes[state][0]
-            mean[side] += count * (changes[state][0] + means[side].sum())
-        for a in range(2):
-            for b in range(2):
-                centred = (grids[a] - means[a][:, None]) * (grids[b] - means[b][:, None])
-                covariance[a, b] += count * float((centred @ weights).sum())
+        for pattern, state in enumerate(states):
+            nominal[pattern] += count * changes[state][0]
+            mean[pattern] += count * (changes[state][0] + means[pattern].sum())
+        centred = [grid - average[:, None] for grid, average in zip(grids, means)]
+        for a in range(size):
+            for b in range(size):
+                covariance[a, b] += count * float(((centred[a] * centred[b]) @ weights).sum())
     return nominal, mean, covariance
 
 
-def worst_pattern(mean, covariance):
-    """Mean and sigma of the larger of the two pattern currents."""
-    low, sigma = worst_moments(-np.asarray(mean, dtype=float), covariance)
-    return -low, sigma
+def worst_of(mean, covariance):
+    """Mean and sigma of the largest of jointly Gaussian pattern currents.
+
+    Clark's moments of the larger of two are taken in turn, max(max(a, b), c), with each
+    running maximum treated as Gaussian. Its covariance with a later pattern is the sum of
+    the covariances of the two it came from, weighted by the chance that each is the larger.
+    """
+    mean = np.asarray(mean, dtype=float)
+    covariance = np.asarray(covariance, dtype=float)
+    if mean.ndim != 1 or mean.size < 1 or covariance.shape != (mean.size, mean.size):
+        raise LeakageError("need a mean for each pattern and a square covariance of them")
+    if not (np.all(np.isfinite(mean)) and np.all(np.isfinite(covariance))):
+        raise LeakageError("a pattern's mean or covariance is not finite")
+    if np.any(np.diag(covariance) < 0):
+        raise LeakageError("a pattern has a negative variance")
+
+    worst, variance = mean[0], covariance[0, 0]
+    across = covariance[0].copy()
+    for k in range(1, mean.size):
+        pair = [[variance, across[k]], [across[k], covariance[k, k]]]
+        low, sigma = worst_moments(-np.array([worst, mean[k]]), pair)
+
+        # same cut as worst_moments, so that the weight follows the branch it took
+        theta = math.sqrt(max(variance + covariance[k, k] - 2 * across[k], 0.0))
+        if theta < 1e-12 * max(1.0, abs(worst), abs(mean[k])):
+            weight = 1.0 if worst >= mean[k] else 0.0
+        else:
+            weight = float(normal_cdf((worst - mean[k]) / theta))
+        across = weight * across + (1 - weight) * covariance[k]
+        worst, variance = -low, sigma ** 2
+    return float(worst), math.sqrt(variance)
 
 
-def figures_of(currents, pairs, column=0):
-    nominal, mean, covariance = array_moments(currents, pairs, column)
-    worst_mean, worst_sigma = worst_pattern(mean, covariance)
+def figures_of(currents, cells, column=0):
+    nominal, mean, covariance = array_moments(currents, cells, column)
+    worst_mean, worst_sigma = worst_of(mean, covariance)
     return {"nominal": float(max(nominal)), "mean": worst_mean, "sigma": worst_sigma,
             "mean_plus_3sigma": worst_mean + 3 * worst_sigma}
+
+
+def pattern_figures(currents, cells, column=0):
+    """Nominal and mean plus 3 sigma of each pattern on its own."""
+    nominal, mean, covariance = array_moments(currents, cells, column)
+    sigma = np.sqrt(np.diag(covariance))
+    return [{"nominal": float(value), "mean_plus_3sigma": float(average + 3 * spread)}
+            for value, average, spread in zip(nominal, mean, sigma)]
 
 
 # bench
@@ -325,28 +364,36 @@ def run(directory, header_path, netlist_path, temp, vdd, parameters=PARAMETERS):
     vdda_loads((ROOT / "spice/outread_column.spice").read_text(),
                (ROOT / "spice/outread_macro.spice").read_text())
 
-    pairs = pattern_pairs()
-    if sum(pairs.values()) != CELLS:
-        raise LeakageError(f"the standby patterns hold {sum(pairs.values())} cells, not {CELLS}")
-    used = sorted({state for pair in pairs for state in pair})
+    cells = pattern_states()
+    if sum(cells.values()) != CELLS:
+        raise LeakageError(f"the standby patterns hold {sum(cells.values())} cells, not {CELLS}")
+    used = sorted({state for states in cells for state in states})
 
     terms, sigmas, currents = shift_run(directory, header_path, cell, kit, used, vdd, parameters)
     split = split_run(directory, header_path, cell, every_state(), vdd)
 
-    array = figures_of(currents, pairs, SUPPLIES.index("VDDA"))
+    column = SUPPLIES.index("VDDA")
+    array = figures_of(currents, cells, column)
+    each = pattern_figures(currents, cells, column)
     # a line held high feeds the cell from VDD, and current into a line held low came from VDDA
     from_vdd = {state: values[:, 1:].clip(min=0).sum(axis=1, keepdims=True)
                 for state, values in currents.items()}
     total = {state: values[:, :1] + from_vdd[state] for state, values in currents.items()}
     figures = {f"i_array_{key}_ua": 1e6 * value for key, value in array.items()}
-    figures["i_cells_vdd_nominal_ua"] = 1e6 * figures_of(from_vdd, pairs)["nominal"]
-    for key, value in figures_of(total, pairs).items():
+    for name, pattern in zip(patterns.STANDBY_STATES, each):
+        for key, value in pattern.items():
+            figures[f"i_array_{name}_{key}_ua"] = 1e6 * value
+    figures["i_cells_vdd_nominal_ua"] = 1e6 * figures_of(from_vdd, cells)["nominal"]
+    for key, value in figures_of(total, cells).items():
         if key in ("nominal", "mean_plus_3sigma"):
             figures[f"i_cells_total_{key}_ua"] = 1e6 * value
 
     write_split(directory / "leakage_split.csv", split)
     write_terms(directory / "leakage_terms.csv", terms, sigmas, currents)
-    counts = Counter(cell_states(False))
+
+    # split the pattern that sets the nominal worst
+    worst = max(range(len(each)), key=lambda index: each[index]["nominal"])
+    counts = Counter(cell_states(patterns.STANDBY_STATES[worst]))
     for group in sorted(set(CLASSES.values())):
         own = sum(count * sum(value for name, value in split[state][0].items()
                               if CLASSES[name] == group) for state, count in counts.items())

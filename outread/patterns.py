@@ -253,18 +253,20 @@ def standby_text():
 NEIGHBOUR_WRITES = 16
 NEIGHBOUR_SETTLE_CYCLES = 3
 NEIGHBOUR_COLUMNS = 3
-NEIGHBOUR_D_LEAD_NS = 1.0
+NEIGHBOUR_DATA_LEAD_NS = 0.1
+NEIGHBOUR_DATA_LAG_NS = 0.3
 NEIGHBOUR_READ_ROW = WORDS - 1
 
 
 def neighbour_cycles():
-    """(kind, row, D levels of the three columns) a cycle.
+    """(kind, row, latched data of the three columns) a cycle.
 
     The middle column's RBL is read to one level, its 16 cells are written the other in one
     cycle with every write wordline high, and it is then held while both neighbours write
-    toggling data into one row after another and the middle D keeps the stored value. The
-    weak holder takes about 10 ns to pull RBL back after the 16 cells flip together, so
-    the hold is judged only from the first toggling write on.
+    toggling data into one row after another and the middle column writes its stored value
+    back. Only a fill or a write passes the latched data on to D or DB. The weak holder takes
+    about 10 ns to pull RBL back after the 16 cells flip together, so the hold is judged only
+    from the first toggling write on.
     """
     cycles = []
     for held in (1, 0):
@@ -303,7 +305,7 @@ def neighbour_text():
     start = None
     for index, (kind, _, _) in enumerate(cycles):
         if kind == "write" and start is None:
-            start = edge(index) - NEIGHBOUR_D_LEAD_NS - 0.5
+            start = edge(index) - NEIGHBOUR_DATA_LEAD_NS - 0.5
         if kind == "idle" and start is not None:
             windows.append((start, edge(index + 1) - 0.5))
             start = None
@@ -314,22 +316,14 @@ def neighbour_text():
     lines += [f".param {key}={_ns(value)}" for key, value in params.items()]
     lines.append(f".param toggles={NEIGHBOUR_WRITES}")
 
-    # D changes in the low phase ahead of its write, as the reopened input latches pass it on
+    # D and DB stay low but in a fill or a write, and the line for the written value rises just
+    # ahead of WWL and falls after the latches would reopen, as the control block gates them
     for column in range(NEIGHBOUR_COLUMNS):
-        pulses, level, rise = [], 0, None
-        for index, (_, _, levels) in enumerate(cycles):
-            new = levels[column]
-            if new == level:
-                continue
-            at = edge(index) - NEIGHBOUR_D_LEAD_NS
-            if new:
-                rise = at
-            else:
-                pulses.append((rise, at))
-            level = new
-        if level:
-            pulses.append((rise, edge(len(cycles))))
-        lines += source(f"src_d{column}", f"d{column}_src", pulses)
+        for line, value in (("d", 1), ("db", 0)):
+            pulses = [(edge(index) - NEIGHBOUR_DATA_LEAD_NS, high(index)[1] + NEIGHBOUR_DATA_LAG_NS)
+                      for index, (kind, _, levels) in enumerate(cycles)
+                      if kind in ("fill", "write") and levels[column] == value]
+            lines += source(f"src_{line}{column}", f"{line}{column}_src", pulses)
 
     lines += source("src_enr", "enr_src", [high(index) for index, (kind, _, _) in enumerate(cycles)
                                              if kind == "read"])

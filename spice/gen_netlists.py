@@ -49,11 +49,11 @@ class Loads:
 
 
 def column(loads):
-    lines = [f".subckt outread_column D ENR {wordlines()} RXO VDD VDDA VSS"]
+    lines = [f".subckt outread_column D DB ENR {wordlines()} RXO VDD VDDA VSS"]
     for row in range(ROWS):
         lines.append(f"xcell{row} WBL WBLB RBL WWL{row} RWL{row} RWLB{row} VDDA VSS outread_cell")
     lines += [
-        "xwdrv D WBL WBLB VDD VSS outread_wdrv",
+        "xwdrv D DB WBL WBLB VDD VSS outread_wdrv",
         "xrx RBL ENR RXO VDD VSS outread_rx",
         ".ends outread_column",
     ]
@@ -61,10 +61,10 @@ def column(loads):
 
 
 def three_columns(loads):
-    ports = " ".join([bus("D", 3), bus("ENR", 3), wordlines(), bus("RXO", 3)])
+    ports = " ".join([bus("D", 3), bus("DB", 3), bus("ENR", 3), wordlines(), bus("RXO", 3)])
     lines = [f".subckt outread_three_columns {ports} VDD VDDA VSS"]
     for col in range(3):
-        lines.append(f"xcol{col} D{col} ENR{col} {wordlines()} RXO{col} VDD VDDA VSS outread_column")
+        lines.append(f"xcol{col} D{col} DB{col} ENR{col} {wordlines()} RXO{col} VDD VDDA VSS outread_column")
     lines.append(".ends outread_three_columns")
     return lines
 
@@ -76,6 +76,7 @@ def ctrl(loads):
         f"+ {bus('D', COLUMNS)}",
         "+ AL0 AL1 AL2 AL3",
         f"+ {bus('DL', COLUMNS)}",
+        f"+ {bus('DLB', COLUMNS)}",
         "+ ENR ENW VDD VSS",
         "",
         "* clock buffer",
@@ -86,7 +87,7 @@ def ctrl(loads):
         "xlwe WE WEL LE LEB VDD VSS outread_latch",
     ]
     lines += [f"xla{bit} A{bit} AL{bit} LE LEB VDD VSS outread_latch" for bit in range(4)]
-    lines += [f"xld{bit} D{bit} DL{bit} LE LEB VDD VSS outread_latch" for bit in range(COLUMNS)]
+    lines += [f"xld{bit} D{bit} DQ{bit} LE LEB VDD VSS outread_latch" for bit in range(COLUMNS)]
     lines += [
         "",
         "* operation select",
@@ -118,15 +119,27 @@ def ctrl(loads):
         f"* LE and LEB across {COLUMNS} drawn columns",
         wire("cle", "LE", loads.across(COLUMNS)),
         wire("cleb", "LEB", loads.across(COLUMNS)),
-        ".ends outread_ctrl",
+        "",
+        "* write data, driven only in a write from CLK rising until the latches reopen, so both",
+        "* bitlines of every column stay high between writes and with the clock stopped. CLKI",
+        "* starts the drive, because LEB's load held the bitlines 0.4 ns behind WWL at ss_cold,",
+        "* and a lightly loaded not-LE of its own ends it once every wordline is low.",
+        "xlebw LEBW LE VDD VSS sg13g2_inv_1",
+        "xwdeb WDEB CLKI LEBW WR VDD VSS sg13g2_o21ai_1",
+        "xwde WDE WDEB VDD VSS sg13g2_inv_4",
+        wire("cwde", "WDE", loads.across(COLUMNS)),
     ]
+    for bit in range(COLUMNS):
+        lines += [f"xdl{bit} DL{bit} DQ{bit} WDE VDD VSS sg13g2_and2_1",
+                  f"xdlb{bit} DLB{bit} DQ{bit} WDE VDD VSS sg13g2_nor2b_1"]
+    lines.append(".ends outread_ctrl")
     return lines
 
 
 def periphery():
     return [
         f"xctrl CLK CE WE A0 A1 A2 A3 {bus('D', COLUMNS)} AL0 AL1 AL2 AL3 {bus('DL', COLUMNS)} "
-        "ENR ENW VDD VSS outread_ctrl",
+        f"{bus('DLB', COLUMNS)} ENR ENW VDD VSS outread_ctrl",
         f"xrowdec AL0 AL1 AL2 AL3 ENR ENW {wordlines()} VDD VSS outread_rowdec",
     ]
 
@@ -150,7 +163,7 @@ def slice_(loads):
     lines += [
         "",
         "* far-end column",
-        f"xcol DL{far} ENR {wordlines()} RXO VDD VDDA VSS outread_column",
+        f"xcol DL{far} DLB{far} ENR {wordlines()} RXO VDD VDDA VSS outread_column",
         "xolat RXO ENR Q VDD VSS outread_olat",
         "",
         "* the other 15 columns as wordline loads",
@@ -175,7 +188,7 @@ def macro(loads):
     lines += periphery()
     lines += ["", "* columns"]
     for col in range(COLUMNS):
-        lines.append(f"xcol{col} DL{col} ENR {wordlines()} RXO{col} VDD VDDA VSS outread_column")
+        lines.append(f"xcol{col} DL{col} DLB{col} ENR {wordlines()} RXO{col} VDD VDDA VSS outread_column")
         lines.append(f"xolat{col} RXO{col} ENR Q{col} VDD VSS outread_olat")
     lines += enable_wire(loads)
     lines.append(".ends outread_macro")

@@ -56,6 +56,32 @@ def test_wordline_pulses_fall_inside_the_high_phase():
     assert times == [0, 85, 85.1, 87.25, 87.35, 95, 95.1, 97.25, 97.35, 250, 250.1, 252.25, 252.35]
 
 
+def pulses(text, name):
+    source = re.search(rf"{name} \S+ 0 pwl\(\n((?:\+ .*\n)+)", text).group(1)
+    words = source.replace("+", " ").replace(")", " ").split()
+    points = [(float(time[:-1]), level != "0") for time, level in zip(words[0::2], words[1::2])]
+    edges = [time for (time, level), (_, after) in zip(points, points[1:]) if level != after]
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def test_data_lines_high_only_around_the_write_of_their_value():
+    text = stimulus.render()
+    data = {1: pulses(text, "vsrc_d"), 0: pulses(text, "vsrc_db")}
+    wordline = {row: pulses(text, f"vsrc_wwl{row}") for row in range(16)}
+    expected = {0: [], 1: []}
+    for cycle, (kind, row, bit) in enumerate(stimulus.schedule()):
+        if kind == "write":
+            rise, fall = wordline[row].pop(0)
+            expected[bit].append((rise, fall))
+    for bit in (0, 1):
+        assert len(data[bit]) == len(expected[bit])
+        for (rise, fall), (open_at, close_at) in zip(data[bit], expected[bit]):
+            assert rise <= open_at
+            assert 0.2 <= fall - close_at <= 0.5
+    starts = sorted(data[0] + data[1])
+    assert all(first[1] < second[0] for first, second in zip(starts, starts[1:]))
+
+
 def test_committed_stimulus_is_current():
     assert stimulus.main(["--check"]) == 0
 

@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import subprocess
@@ -8,14 +9,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from outread import leakage
+from outread import leakage, patterns
 from outread.leakage import LeakageError
-from outread.statistics import StatisticsError
+from outread.statistics import StatisticsError, normal_cdf, normal_pdf
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "leakage"
-STATE = (1, 0, 1)
-OTHER = (0, 1, 0)
+STATE = (1, 0)
+OTHER = (0, 1)
+THIRD = (1, 1)
 
 
 def exponential_currents(nominal, scale, rate, supplies=1):
@@ -28,6 +30,18 @@ def lognormal_moments(nominal, scale, rate):
     mean = nominal + scale * math.expm1(rate ** 2 / 2)
     variance = scale ** 2 * math.exp(rate ** 2) * math.expm1(rate ** 2)
     return mean, math.sqrt(variance)
+
+
+def maximum_moments(means, sigmas):
+    """Mean and sigma of the largest of independent Gaussians, by a numeric integral."""
+    x = np.linspace(min(means) - 12 * max(sigmas), max(means) + 12 * max(sigmas), 200001)
+    below = [normal_cdf((x - mean) / sigma) for mean, sigma in zip(means, sigmas)]
+    density = sum(normal_pdf((x - mean) / sigma) / sigma
+                  * np.prod([below[j] for j in range(len(means)) if j != i], axis=0)
+                  for i, (mean, sigma) in enumerate(zip(means, sigmas)))
+    first = np.trapezoid(x * density, x)
+    second = np.trapezoid(x * x * density, x)
+    return first, math.sqrt(second - first * first)
 
 
 # one term
@@ -83,13 +97,45 @@ def test_cells_add_independently():
 
 def test_worst_pattern_is_the_larger():
     currents = {STATE: exponential_currents(3e-9, 1e-9, 0.5),
-                OTHER: exponential_currents(1e-9, 0.2e-9, 0.5)}
-    low = leakage.figures_of({OTHER: currents[OTHER]}, {(OTHER, OTHER): 100})
-    high = leakage.figures_of({STATE: currents[STATE]}, {(STATE, STATE): 100})
-    both = leakage.figures_of(currents, {(STATE, OTHER): 100})
-    assert both["nominal"] == pytest.approx(high["nominal"], rel=1e-9)
-    assert both["mean"] == pytest.approx(high["mean"], rel=1e-4)
-    assert both["mean"] > 2 * low["mean"]
+                OTHER: exponential_currents(1e-9, 0.2e-9, 0.5),
+                THIRD: exponential_currents(1.5e-9, 0.4e-9, -0.5)}
+    alone = {state: leakage.figures_of({state: values}, {(state,): 100})
+             for state, values in currents.items()}
+    assert alone[STATE]["mean"] > 1.5 * max(alone[OTHER]["mean"], alone[THIRD]["mean"])
+    for order in itertools.permutations(currents):
+        worst = leakage.figures_of(currents, {order: 100})
+        assert worst["nominal"] == pytest.approx(alone[STATE]["nominal"], rel=1e-9)
+        assert worst["mean"] == pytest.approx(alone[STATE]["mean"], rel=1e-6)
+        assert worst["sigma"] == pytest.approx(alone[STATE]["sigma"], rel=1e-6)
+
+
+def test_each_pattern_keeps_its_own_figures():
+    currents = {STATE: exponential_currents(3e-9, 1e-9, 0.5),
+                OTHER: exponential_currents(1e-9, 0.2e-9, 0.5),
+                THIRD: exponential_currents(1.5e-9, 0.4e-9, -0.5)}
+    each = leakage.pattern_figures(currents, {(OTHER, THIRD, STATE): 10})
+    for figures, (nominal, scale, rate) in zip(each, ((1e-9, 0.2e-9, 0.5), (1.5e-9, 0.4e-9, -0.5),
+                                                      (3e-9, 1e-9, 0.5))):
+        mean, sigma = lognormal_moments(nominal, scale, rate)
+        assert figures["nominal"] == pytest.approx(10 * nominal, rel=1e-9)
+        assert figures["mean_plus_3sigma"] == pytest.approx(
+            10 * mean + 3 * math.sqrt(10) * sigma, rel=1e-6)
+
+
+def test_covariance_across_three_states():
+    scale, rate = 1e-9, 0.5
+    currents = {STATE: exponential_currents(3e-9, scale, rate),
+                OTHER: exponential_currents(3e-9, scale, -rate),
+                THIRD: exponential_currents(2e-9, 2 * scale, rate)}
+    _, mean, covariance = leakage.array_moments(currents, {(STATE, OTHER, THIRD): 4})
+    growth = math.exp(rate ** 2)
+    variance = scale ** 2 * growth * (growth - 1)
+    opposite = scale ** 2 * (1 - growth)
+    expected = 4 * np.array([[variance, opposite, 2 * variance],
+                             [opposite, variance, 2 * opposite],
+                             [2 * variance, 2 * opposite, 4 * variance]])
+    assert covariance == pytest.approx(expected, rel=1e-6)
+    assert mean[2] == pytest.approx(4 * lognormal_moments(2e-9, 2 * scale, rate)[0], rel=1e-6)
 
 
 def test_opposite_patterns_raise_the_worst_mean():
@@ -103,15 +149,66 @@ def test_opposite_patterns_raise_the_worst_mean():
     assert figures["mean"] == pytest.approx(mean + theta / math.sqrt(2 * math.pi), rel=1e-6)
 
 
+# the maximum of three
+
+def test_maximum_of_three_independent_gaussians():
+    means, sigmas = [1.0, 1.3, 0.8], [0.3, 0.2, 0.4]
+    exact_mean, exact_sigma = maximum_moments(means, sigmas)
+    assert exact_mean > max(means) + 0.05
+    for order in itertools.permutations(range(3)):
+        mean, sigma = leakage.worst_of([means[i] for i in order],
+                                       np.diag([sigmas[i] ** 2 for i in order]))
+        assert mean == pytest.approx(exact_mean, rel=2e-3)
+        assert sigma == pytest.approx(exact_sigma, rel=3e-2)
+
+
+def test_maximum_of_three_equal_gaussians():
+    mean, sigma = leakage.worst_of([0.0, 0.0, 0.0], np.eye(3))
+    assert maximum_moments([0, 0, 0], [1, 1, 1])[0] == pytest.approx(1.5 / math.sqrt(math.pi))
+    assert mean == pytest.approx(1.5 / math.sqrt(math.pi), rel=3e-3)
+    assert sigma == pytest.approx(maximum_moments([0, 0, 0], [1, 1, 1])[1], rel=3e-2)
+
+
+def test_dominant_pattern_sets_the_maximum():
+    means, sigmas = [10.0, 0.0, 1.0], [0.5, 1.0, 0.8]
+    for order in itertools.permutations(range(3)):
+        mean, sigma = leakage.worst_of([means[i] for i in order],
+                                       np.diag([sigmas[i] ** 2 for i in order]))
+        assert mean == pytest.approx(10.0, rel=1e-9)
+        assert sigma == pytest.approx(0.5, rel=1e-6)
+
+
+def test_maximum_carries_the_covariance():
+    # the third pattern is a copy of the second, so their maximum is the second itself
+    means = [-10.0, 5.0, 5.0]
+    covariance = np.array([[1.0, 0.0, 0.0], [0.0, 1.0, 1.0], [0.0, 1.0, 1.0]])
+    for order in itertools.permutations(range(3)):
+        mean, sigma = leakage.worst_of([means[i] for i in order],
+                                       covariance[np.ix_(order, order)])
+        assert mean == pytest.approx(5.0, rel=1e-6)
+        assert sigma == pytest.approx(1.0, rel=1e-6)
+
+
 def test_the_standby_patterns():
-    pairs = leakage.pattern_pairs()
-    assert sum(pairs.values()) == 256
+    cells = leakage.pattern_states()
+    assert patterns.STANDBY_STATES == ("checkerboard", "inverse", "all_ones")
+    assert sum(cells.values()) == 256
     first = Counter()
-    for (state, inverse), count in pairs.items():
+    for (state, inverse, ones), count in cells.items():
         assert inverse == tuple(1 - bit for bit in state)
-        assert state[2] == 1 - state[1]
+        assert ones == (1, 0)
         first[state] += count
+    assert sorted(first) == leakage.every_state()
     assert sorted(first.values()) == [64, 64, 64, 64]
+
+
+def test_standby_holds_both_bitlines_high():
+    for state in leakage.every_state():
+        levels = {line.split()[0]: float(line.split()[-1])
+                  for line in leakage.sources("x", state, 1.32)}
+        assert levels == {"vvdda_x": 1.32, "vwbl_x": 1.32, "vwblb_x": 1.32,
+                          "vrbl_x": 1.32 * state[1], "vrwlb_x": 1.32}
+    assert leakage.state_label((0, 1)) == "q0_rbl1"
 
 
 def test_inflow_is_positive_from_a_supply():
@@ -138,6 +235,29 @@ def test_not_finite_fails():
 def test_missing_state_fails():
     with pytest.raises(LeakageError):
         leakage.figures_of({STATE: exponential_currents(3e-9, 1e-9, 0.5)}, {(STATE, OTHER): 1})
+    with pytest.raises(LeakageError):
+        leakage.figures_of({STATE: exponential_currents(3e-9, 1e-9, 0.5),
+                            OTHER: exponential_currents(1e-9, 1e-9, 0.5)},
+                           {(STATE, OTHER, THIRD): 1})
+
+
+def test_cells_without_patterns_fail():
+    currents = {STATE: exponential_currents(3e-9, 1e-9, 0.5)}
+    with pytest.raises(LeakageError):
+        leakage.figures_of(currents, {})
+    with pytest.raises(LeakageError):
+        leakage.figures_of(currents, {(STATE, STATE, STATE): 1, (STATE, STATE): 1})
+
+
+def test_garbled_moments_fail():
+    with pytest.raises(LeakageError):
+        leakage.worst_of([], np.zeros((0, 0)))
+    with pytest.raises(LeakageError):
+        leakage.worst_of([1.0, 2.0, 3.0], np.eye(2))
+    with pytest.raises(LeakageError):
+        leakage.worst_of([1.0, np.nan, 3.0], np.eye(3))
+    with pytest.raises(LeakageError):
+        leakage.worst_of([1.0, 2.0, 3.0], -np.eye(3))
 
 
 def test_missing_table_fails(tmp_path):

@@ -486,6 +486,36 @@ def test_neighbour_stimulus_windows_follow_the_settling_cycles():
     text = patterns.stimulus_text("neighbour")
     params = dict(line.split()[1].split("=") for line in text.splitlines() if line.startswith(".param"))
     edge = patterns.FIRST_EDGE_NS + patterns.PERIOD_NS * (3 + patterns.NEIGHBOUR_SETTLE_CYCLES)
-    assert params["t_one_from"] == f"{edge - patterns.NEIGHBOUR_D_LEAD_NS - 0.5:g}n"
+    assert params["t_one_from"] == f"{edge - patterns.NEIGHBOUR_DATA_LEAD_NS - 0.5:g}n"
     assert params["toggles"] == str(patterns.NEIGHBOUR_WRITES)
     assert "vsrc_rwl15 rwl_src15" in text and "vsrc_wwl0 wwl_src0" in text
+
+
+def neighbour_pulses(text, name):
+    source = re.search(rf"v{name} \S+ 0 pwl\(\n((?:\+ .*\n)+)", text).group(1)
+    words = source.replace("+", " ").replace(")", " ").split()
+    points = [(float(time.rstrip("n")), level != "0") for time, level in zip(words[0::2], words[1::2])]
+    edges = [time for (time, level), (_, after) in zip(points, points[1:]) if level != after]
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def test_neighbour_data_lines_high_only_around_the_write_of_their_value():
+    text = patterns.stimulus_text("neighbour")
+    cycles = patterns.neighbour_cycles()
+    wordlines = [neighbour_pulses(text, f"src_wwl{row}") for row in range(patterns.WORDS)]
+    for column in range(patterns.NEIGHBOUR_COLUMNS):
+        data = {1: neighbour_pulses(text, f"src_d{column}"), 0: neighbour_pulses(text, f"src_db{column}")}
+        expected = {0: [], 1: []}
+        for index, (kind, row, levels) in enumerate(cycles):
+            if kind in ("fill", "write"):
+                edge = patterns.FIRST_EDGE_NS + patterns.PERIOD_NS * index
+                opened = [pulse for pulse in wordlines[row if kind == "write" else 0] if pulse[0] == edge]
+                assert len(opened) == 1
+                expected[levels[column]].append(opened[0])
+        for value in (0, 1):
+            assert len(data[value]) == len(expected[value])
+            for (rise, fall), (open_at, close_at) in zip(data[value], expected[value]):
+                assert rise <= open_at
+                assert 0.2 <= fall - close_at <= 0.5
+        ordered = sorted(data[0] + data[1])
+        assert all(first[1] < second[0] for first, second in zip(ordered, ordered[1:]))

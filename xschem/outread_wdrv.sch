@@ -6,25 +6,15 @@ S {}
 E {}
 T {write bitline drivers} -420 -300 0 0 0.3 0.3 {}
 T {each drives 16 access drains and 48 um of wire, about 12 fF} -420 -270 0 0 0.15 0.15 {}
+T {D and DB are gated data, both low between writes, so both bitlines then stay high} -420 -240 0 0 0.15 0.15 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=D}
-C {opin.sym} -600 -370 0 0 {name=p2 lab=WBL}
-C {opin.sym} -600 -340 0 0 {name=p3 lab=WBLB}
-C {iopin.sym} -600 -310 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -600 -280 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -220 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum: drives one gate pair} -340 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} -360 -250 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -400 -220 0 0 {name=l2 lab=D}
-C {lab_pin.sym} -360 -190 0 0 {name=l3 lab=DB}
-C {lab_pin.sym} -360 -220 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -120 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum} -340 -150 0 0 0.15 0.15 {}
-C {lab_pin.sym} -360 -150 0 0 {name=l5 lab=DB}
-C {lab_pin.sym} -400 -120 0 0 {name=l6 lab=D}
-C {lab_pin.sym} -360 -90 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} -360 -120 0 0 {name=l8 lab=VSS}
+C {ipin.sym} -600 -370 0 0 {name=p6 lab=DB}
+C {opin.sym} -600 -340 0 0 {name=p2 lab=WBL}
+C {opin.sym} -600 -310 0 0 {name=p3 lab=WBLB}
+C {iopin.sym} -600 -280 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -600 -250 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sized for about 12 fF, so WBL settles while the latches are open} -40 -250 0 0 0.15 0.15 {}
+T {sized for about 12 fF: WBL falls 0.13 ns after DB rises at ss_cold} -40 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} -60 -250 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -100 -220 0 0 {name=l10 lab=DB}
 C {lab_pin.sym} -60 -190 0 0 {name=l11 lab=WBL}

@@ -35,6 +35,7 @@ xctrl clk high low address address address address
 + low low low low low low low low low low low low low low low low
 + al0 al1 al2 al3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
++ dlb0 dlb1 dlb2 dlb3 dlb4 dlb5 dlb6 dlb7 dlb8 dlb9 dlb10 dlb11 dlb12 dlb13 dlb14 dlb15
 + enr enw vdd 0 outread_ctrl
 xrowdec al0 al1 al2 al3 enr enw
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

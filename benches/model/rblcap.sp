@@ -10,9 +10,10 @@ vrwl rwl 0 0
 vrwlb rwlb 0 {vdd}
 venr enr 0 {vdd}
 vd d 0 0
+vdb db 0 0
 
 vrbl rbl 0 pwl(0 0 {t_ramp} 0 {t_ramp+t_sweep} {vdd})
-xcol d enr
+xcol d db enr
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb

@@ -11,6 +11,7 @@ vvddb vddb 0 {vdd}
 vrwl rwl 0 0
 vrwlb rwlb 0 {vdd}
 vd d 0 0
+vdb db 0 0
 venr_src enr_src 0 {vdd}
 xdrive_enr enr enr_src vddb 0 sg13g2_buf_8
 xhigh reset_b vddb 0 sg13g2_tiehi
@@ -20,7 +21,7 @@ xlow clk_low vddb 0 sg13g2_tielo
 idrive 0 rbl pwl(0 0 {t_start} 0 {t_start+1p} {i_drive})
 .ic v(rbl)={rbl_start}
 
-xcol d enr
+xcol d db enr
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
 + rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb

@@ -11,7 +11,7 @@ so repeated data costs almost no bitline energy.
 
 ```
  A,CE,WE,D --> ctrl: 22 input latches, clock buffer --ENR/ENW--> rowdec --WWL,RWL,RWLB (16 rows)--+
-                 | D latched                                                                      v
+                 | D latched, gated by the write (D, DB)                                          v
                  +-------------> wdrv -- WBL,WBLB --> column: 16 x cell on WBL/WBLB/RBL --> rx + holder --> olat --> Q
 ```
 
@@ -84,10 +84,12 @@ and length exchanged, caught by the array's standby with mismatch (1.492 uA agai
 March bench (6 tests failed). The write accesses drawn like the pull-ups raise the write margin
 instead of lowering it, so that fault stays a listed miss.
 
-The N-curve of the cell (WWL high, both write bitlines at VDD) is not judged by a row, because
-the cell never meets that condition: the write drivers drive WBL and WBLB from D and its
-complement at all times. It was run alone on the schematic with `signoff sim
-signoff/outread.toml ncurve --corner CORNER`:
+The N-curve of the cell (WWL high, both write bitlines at VDD) is not judged by a row. The cell
+meets that condition only at the start of a write, in the selected row, between WWL rising and
+the driven bitline falling (0.09 ns at ss_cold and 0.03 ns at ff_hot in scratch runs of the
+`access` deck), and every bit of that row is then written.
+It was run alone on the schematic with `signoff sim signoff/outread.toml ncurve --corner
+CORNER`:
 
 | corner | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
 |---|---|---|---|---|
@@ -166,7 +168,10 @@ CE, WE, A and D pass transparent input latches that close at CLK rising. The ope
 while CLK is high: ENR and ENW are CLK gated by the latched CE and WE, so rows are
 break-before-make and the read window is the high phase. The output latch is transparent while
 ENR is high and closes when ENR falls. The input latches reopen only after every wordline is
-low, because their enable is not-CLK gated by a replica wordline driven from ENR and ENW.
+low, because their enable is not-CLK gated by a replica wordline driven from ENR and ENW. The
+latched D reaches its column's write driver only in a write, from CLK rising until the latches
+reopen, so both write bitlines of every column stay high between writes and while the clock is
+stopped, whatever D holds.
 
 | timing | value | set by |
 |---|---|---|
@@ -208,7 +213,7 @@ from a kit flip-flop on CLK rising, which is the hold case.
 | column layout (16 cells, receiver, write driver) | Magic Tcl | `layout/outread_column.tcl` |
 | three-column leaf (three columns abutted at the pitch) | Magic Tcl, the same script | `layout/outread_column.tcl` |
 | row decoder | SPICE | `spice/outread_rowdec.spice` |
-| control, with PDK standard cells for the clock buffer and the enable gates, and the extracted wire loads of LE, LEB and the replica row | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_ctrl.spice` |
+| control, with PDK standard cells for the clock buffer, the enable gates and the write-data gates, and the extracted wire loads of LE, LEB, WDE and the replica row | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_ctrl.spice` |
 | column, three-column leaf, slice, macro | SPICE, typed out by `spice/gen_netlists.py` | `spice/outread_column.spice`, `spice/outread_three_columns.spice`, `spice/outread_slice.spice`, `spice/outread_macro.spice` |
 | parasitics reader: the extracted capacitance of a net for `gen_netlists.py`, and `build/pex` at the cap corner | Python | `outread/parasitics.py` |
 
@@ -274,7 +279,7 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 | walk | macro: walking one written to every word and read back on all 16 outputs | bit_errors, bits_checked |
 | access | slice: CE, WE, A and D switched exactly t_su before CLK rising, far row read both ways after RBL has been held at the opposite rail | t_access_ns, window_slack_ps, rwl_skew_ps, bit_errors |
 | bwm, hsnm, ncurve | cell in DC | bwm_mv; hsnm_mv; svnm_mv, sinm_ua, wtv_mv, wti_ua |
-| standby | macro, every cell, RBL and output latch set by `.ic`, clock stopped, 25 ns settled, 15 ns averaged, checkerboard and its inverse | i_array_ua, i_macro_ua |
+| standby | macro, every cell, RBL and output latch set by `.ic`, clock stopped, 25 ns settled, 15 ns averaged, in three states: the checkerboard and its inverse with RBL at word 0 and D at word 15, and all ones with every RBL at 0 and D at 0000 | i_array_STATE_ua and i_macro_STATE_ua for each state, i_array_ua and i_macro_ua the worst |
 | power | macro, random reads and writes at 200 MHz | p_avg_uw |
 | energy | macro, alternating against repeated data | repeat_to_alternate_pct |
 | fight | column: the cell's read path against the engaged holder with RBL at the receiver threshold, both polarities | fight_ratio, holder_load_ff |
@@ -282,7 +287,7 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 | skew | column with its row's load: far row read with RWLB on time, 50 ps late and 50 ps early at the cell's pins | bit_errors, access_change_ps |
 | hold | slice: every input moved a set delay after CLK rising, the delay halved between a pass and a fail; a kit flip-flop's launch delay beside it | t_hold_ps, hold_margin_ps |
 | neighbour | three-column leaf, extracted: the middle column's RBL held at 1 and then at 0 against 16 cells storing the opposite value, while both neighbours write toggling data into one row after another at 200 MHz | rbl_kick_one_mv, rbl_kick_zero_mv, rbl_kick_mv, wbl_toggles, rxo_flips |
-| leakage (command `python3 -m outread.leakage bench`) | cell schematic alone, in every state of the standby bench's checkerboard and its inverse, nominal and with each of the kit's mismatch terms shifted by one sigma either way, summed over the 256 cells | i_array_nominal_ua, i_array_mean_ua, i_array_sigma_ua, i_array_mean_plus_3sigma_ua, i_cells_vdd_nominal_ua, i_cells_total_nominal_ua, i_cells_total_mean_plus_3sigma_ua, split_CLASS_na for each device class; `leakage_split.csv` and `leakage_terms.csv` in the run folder |
+| leakage (command `python3 -m outread.leakage bench`) | cell schematic alone, in every cell state of the standby bench's three states with both write bitlines high, nominal and with each of the kit's mismatch terms shifted by one sigma either way, summed over the 256 cells, the worst state taken with Clark's moments of the maximum | i_array_nominal_ua, i_array_mean_ua, i_array_sigma_ua, i_array_mean_plus_3sigma_ua, i_cells_vdd_nominal_ua, i_cells_total_nominal_ua, i_cells_total_mean_plus_3sigma_ua, i_array_STATE_nominal_ua and i_array_STATE_mean_plus_3sigma_ua for each state, split_CLASS_na for each device class in the worst state; `leakage_split.csv` and `leakage_terms.csv` in the run folder |
 | column (`signoff/outread_column.toml`) | extracted column alone, inputs through kit cells, every row written and read both ways | bit_errors |
 | model (command) | the model's block simulations at the corner, the model, and the access bench on the slice at the same corner (`doc/model.rst`, `doc/margin_model.rst`) | model_access_ns, transistor_access_ns, access_error_pct, vmin_v, margin means and sigmas |
 | bist (command) | cocotb in Icarus: the March C- controller against the model's memory with injected faults, and the reset test | failures |
