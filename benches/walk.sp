@@ -78,7 +78,8 @@ xwire15 q15 0 cparasitic c=10f
 .save v(vddb) v(qcap0) v(qcap1) v(qcap2) v(qcap3) v(qcap4) v(qcap5) v(qcap6) v(qcap7) v(qcap8) v(qcap9) v(qcap10) v(qcap11) v(qcap12) v(qcap13) v(qcap14) v(qcap15)
 .control
 set num_threads=1
-tran 0.2n $&stop_time
+* a 0.2 ns step stopped at fs_hot on 'timestep too small' 166 ns in, with the write data gated
+tran 0.1n $&stop_time
 set wr_singlescale
 set wr_vecnames
 wrdata walk.waves v(vddb) v(qcap0) v(qcap1) v(qcap2) v(qcap3) v(qcap4) v(qcap5) v(qcap6) v(qcap7) v(qcap8) v(qcap9) v(qcap10) v(qcap11) v(qcap12) v(qcap13) v(qcap14) v(qcap15)

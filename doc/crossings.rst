@@ -109,6 +109,10 @@ ngspice thread, on the machine that ran them.
 Input hold time
 ---------------
 
+The hold figures in this section are of an earlier state of the design, before the control wire
+loads of ``doc/notes/control-wire-loads.rst`` and the gated write data. The present ones are in
+the last section.
+
 The input latches are transparent while LE is high. LE is the NOR of CLK, taken straight from
 the pin, and the replica wordlines, so the latches close when CLK rises. The upstream logic
 launches CE, WE, A and D from flip-flops on the same clock edge, so their launch delay must
@@ -561,3 +565,111 @@ Every crossing meets the access limit of 4.0 ns and the window slack row of 250 
 is now lower at ss hot than at ss cold. The holder to leakage ratio at ff low supply
 (``rblleak``, no mismatch) is 276.9, and the fight ratio's mismatch row at fs cold is 6.10 at
 mean less 3 sigma (30 samples).
+
+Write and read path after the write data was gated
+--------------------------------------------------
+
+The control block now drives the write data only in a write (``doc/notes/standby-worst-state.rst``),
+so the slice's write and read path and its input latches were run again at the crossings with
+``signoff sim CONFIG access OPTIONS --samples 0 -j 1`` and ``signoff sim CONFIG hold OPTIONS
+--samples 0 -j 1``, on the slice with the extracted column at the cap corner. The ``hold`` row
+adds ``at = {temp = -40}``, so its runs are at -40 C but where the command names 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_access_ns
+     - window_slack_ps
+     - bit errors
+   * - ss cold
+     - 2.254
+     - 416.0
+     - 0
+   * - ss hot
+     - 2.229
+     - 403.6
+     - 0
+   * - ff low supply
+     - 1.231
+     - 1208.7
+     - 0
+   * - ff cold
+     - 0.792
+     - 1596.2
+     - 0
+   * - sf cold
+     - 1.708
+     - 823.2
+     - 0
+   * - fs cold
+     - 1.663
+     - 892.7
+     - 0
+   * - ff, slow passives
+     - 0.940
+     - 1459.2
+     - 0
+   * - ss, fast passives
+     - 2.077
+     - 565.2
+     - 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (hold runs)
+     - CLK to LE falling (ps)
+     - t_hold_ps
+     - Launch rising / falling (ps)
+     - hold_margin_ps
+   * - ss, 1.08 V, -40 C
+     - 171.2
+     - none
+     - 249.2 / 244.4
+     - none
+   * - ss, 1.08 V, 105 C
+     - 177.9
+     - none
+     - 242.6 / 242.7
+     - none
+   * - ff, 1.08 V, -40 C
+     - 109.3
+     - 68.75
+     - 154.6 / 156.7
+     - 85.88
+   * - ff, 1.32 V, -40 C
+     - 74.8
+     - 43.75
+     - 101.3 / 101.8
+     - 57.56
+   * - sf, 1.08 V, -40 C
+     - 160.1
+     - 121.88
+     - 194.6 / 197.2
+     - 72.72
+   * - fs, 1.08 V, -40 C
+     - 127.5
+     - 62.5
+     - 199.4 / 195.7
+     - 133.16
+   * - ff, 1.32 V, -40 C, slow passives
+     - 83.4
+     - 59.375
+     - 101.6 / 103.0
+     - 42.22
+   * - ss, 1.08 V, -40 C, fast passives
+     - 161.7
+     - 90.625
+     - 247.9 / 244.8
+     - 154.18
+
+Every crossing meets the access limit of 4.0 ns and the window slack row of 250 ps, with no bit
+error. The hold testbench gave no hold time at ss_cold, at either temperature: its first run,
+with every input moved 300 ps after CLK rising, already counted latched-input violations (10 at
+-40 C, 8 at 105 C), so the search had no passing bound. The same command on the design before
+the write data was gated failed in the same way at ss_cold. At ff, 1.32 V, -40 C with the slow
+passives the hold margin is 42.22 ps, under the 50 ps of ``hold_margin_fast_cold``, which is
+judged with the fast passives. Before the write data was gated it was 44.62 ps there (same
+command on that design); the not-LE inverter that ends the write data now loads LE and delays it
+by 2 ps. Both are listed in ``signoff/pending``.

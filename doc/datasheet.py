@@ -835,7 +835,7 @@ class Datasheet:
             "",
             "```text",
             " A,CE,WE,D --> ctrl: 22 input latches, clock buffer --ENR/ENW--> rowdec --WWL,RWL,RWLB (16 rows)--+",
-            "                 | D latched                                                                      v",
+            "                 | D latched, gated by the write (D, DB)                                          v",
             "                 +-------------> wdrv -- WBL,WBLB --> column: 16 x cell on WBL/WBLB/RBL --> rx + holder --> olat --> Q",
             "```",
             "",
@@ -844,7 +844,9 @@ class Datasheet:
             "pair and 16 row drivers) fires WWL for a write, or RWL and RWLB for a read, while CLK is high. "
             "Each of the 16 columns holds 16 cells, the inverter write driver and the skewed-inverter "
             "receiver with its bus holder, and drives one output latch that is transparent while ENR is "
-            "high.",
+            "high. The latched D reaches the write drivers only in a write, from CLK rising until the "
+            "latches reopen, so both write bitlines stay high between writes and while the clock is "
+            "stopped.",
             "",
         ]
 
@@ -863,7 +865,9 @@ class Datasheet:
 
     def conditions(self):
         rows = [["supply, VDD = VDDA", "1.08 to 1.32 V"], ["junction temperature", "-40 to 105 C"],
-                ["clock", f"{number(1e3 / self.period)} MHz ({number(self.period)} ns cycle), duty 45 to 55 %"],
+                ["clock", f"{number(1e3 / self.period)} MHz ({number(self.period)} ns cycle), duty 45 % "
+                          "(high phase 2.25 ns, low phase 2.75 ns), the only duty that the testbenches run; "
+                          "with a 55 % duty the macro reads wrong data at ss_cold"],
                 ["Q load in every testbench", "a kit flip-flop (sg13g2_dfrbpq_1) and 10 fF"]]
         corners = []
         for name, corner in self.config.corners.items():
@@ -890,7 +894,8 @@ class Datasheet:
                       points=access),
             self.line("bit errors, every input switched t_su before CLK rising", "access",
                       rows=["setup_bit_errors"]),
-            self.line("hold time, every input after CLK rising, t_h (ps)", "hold", "t_hold_ps", points=hold),
+            self.line("hold time, every input after CLK rising, t_h (ps), measured at ff, 1.32 V, -40 C only and "
+                      "longer at slower corners", "hold", "t_hold_ps", points=hold),
             self.line("hold margin to a kit flip-flop launch (ps)", "hold", rows=["hold_margin_fast_cold"]),
             self.line("read access, CLK to Q, Q rising (ns)", "access", "t_access_rise_ns", points=access),
             self.line("read access, CLK to Q, Q falling (ns)", "access", "t_access_fall_ns", points=access),
@@ -928,7 +933,9 @@ class Datasheet:
         ]
         return ["## Power", "",
                 "The standby testbench sets every cell, RBL and output latch, stops the clock and averages "
-                "the supply current after the macro has settled, for the checkerboard and its inverse. The "
+                "the supply current after the macro has settled, in three states: the checkerboard and its "
+                "inverse, and every cell storing 1 with every RBL held 0. Its figure is the worst of the three, "
+                "which all ones sets. The "
                 "energy testbench reads two rows holding 0x0000 and 0xFFFF alternately, then the same reads "
                 "of equal data.", ""] + corner_table(lines, self.config) + [""]
 

@@ -476,3 +476,7 @@ write-timing cases on a copy.
 The reviewer found no fault in the clock-stopped state (LE high, so both lines low), in a
 no-operation cycle (WR low), in the gate polarities, or in the reads around a write at ss,
 1.08 V, 105 C and -40 C. A write at 55 % clock duty was not run.
+
+Since the row of W10 now fails on the clean design, the fault ``strong_pullups`` changes the
+cell's layout with its schematic and is judged by the array's standby row on the extracted
+column.

@@ -58,7 +58,8 @@ Foot
 The receiver sits directly below the array and shares row 0's VSS rail. Its n devices hang from
 that rail, and its p devices stand on a VDD rail at y = -3.0. The write driver is mirrored below
 the VDD rail, with its own VSS rail at y = -9.62, and the driver's p devices share the receiver's
-n-well. From left to right the receiver holds the local ENR inverter, the RBL inverter and the
+n-well. It holds two inverters of 1.2/0.13 and 0.6/0.13 um, on DB at x = 0.505, which drives
+WBL, and on D at x = 2.095, which drives WBLB. From left to right the receiver holds the local ENR inverter, the RBL inverter and the
 bus holder.
 
 .. list-table::
@@ -135,9 +136,9 @@ Every port is labelled on metal in the top cell.
    * - RXO
      - metal1
      - the receiver output at x = 1.40
-   * - D
+   * - D, DB
      - metal1
-     - the driver input
+     - the inputs of the WBLB and the WBL inverter
 
 Size
 ----
@@ -169,15 +170,15 @@ longer gates of the read port. The areas are the figures ``outread_column.area_u
 and ``outread_three_columns.area_um2`` of ``signoff run signoff/outread_column.toml``, run on the
 GDS of ``make netlist layout pex`` of the drawing described here, which ended in SIGNOFF PASS.
 The same run found no violation in the kit's KLayout decks on the column and on the
-three-column leaf, matched both to their schematics in LVS (176 devices and 54 ports for the
-column, with the ten devices of ``outread_rx``, and 528 devices and 60 ports for the leaf), and
+three-column leaf, matched both to their schematics in LVS (174 devices and 55 ports for the
+column, with the ten devices of ``outread_rx``, and 522 devices and 63 ports for the leaf), and
 caught the planted ``swapped_rwl`` fault. The project's rule script (``python3 -m
 outread.rules``, run by ``make layout`` on both GDS files) reports no violation.
 
 Three columns abutted at the pitch in the same orientation form the leaf
 ``outread_three_columns``, drawn by the same script into
 ``build/gds/outread_three_columns.gds``. Its schematic is three ``outread_column`` instances
-that share the wordlines and supplies, with their own D, ENR and RXO (ENR0 to ENR2), because
+that share the wordlines and supplies, with their own D, DB, ENR and RXO (ENR0 to ENR2), because
 ENR does not cross the cell edge. The column configuration checks it with DRC and LVS, so that
 every shared edge is checked, and the ``neighbour`` bench simulates its extraction.
 
@@ -205,13 +206,13 @@ nets below is therefore counted in both. The figures are nominal, before the cap
      - 7.05
      - 8.22
    * - WBL
-     - 14.40
-     - 5.71
-     - 8.69
+     - 14.42
+     - 5.82
+     - 8.60
    * - WBLB
-     - 11.21
+     - 11.20
      - 5.76
-     - 5.46
+     - 5.44
    * - RWL8
      - 2.47
      - 0.32
@@ -232,9 +233,9 @@ nets below is therefore counted in both. The figures are nominal, before the cap
 Row 8 stands for every row. Over the 16 rows RWL ranges from 2.467 to 2.475 fF, RWLB from 2.291 to
 2.294 fF and WWL from 3.593 to 3.595 fF. Of a row's WWL figure, 1.38 fF is coupling to its RWL and
 1.38 fF to its RWLB, the neighbouring metal2 tracks. The largest part of HOLD's figure to other
-signals is 0.23 fF to RXO, the holder's own input. The whole column carries 148.46 fF of wire
+signals is 0.23 fF to RXO, the holder's own input. The whole column carries 147.94 fF of wire
 capacitance (``outread_column.wiring_fF`` of the sign-off run above), and the three-column leaf
-446.48 fF.
+444.89 fF.
 
 RBL is split below for the column alone and for the middle column of the three-column leaf,
 where both neighbours are drawn. The left column's write bitlines lie a whole cell away from
@@ -278,9 +279,9 @@ metal3 (``rbl-neighbour-coupling.rst``).
      - 15.27
      - 16.89
 
-WBL, between the VSS strap and WBLB since the tracks were reordered, carries 5.24 fF to VSS and
-1.54 fF to WBLB, against 7.94 fF in all before the reordering. In the middle of the leaf it
-carries 15.40 fF, 5.96 fF of it to VSS. It is driven by the write driver, so only the write is
+WBL, between the VSS strap and WBLB since the tracks were reordered, carries 5.25 fF to VSS and
+1.55 fF to WBLB, against 7.94 fF in all before the reordering. In the middle of the leaf it
+carries 15.43 fF, 5.97 fF of it to VSS. It is driven by the write driver, so only the write is
 slower.
 
 In the macro configuration the column and the three-column leaf are simulated from
@@ -293,7 +294,7 @@ Column bench
 
 The ``column`` bench simulates the extracted column alone, writes every row and reads it back in
 both polarities, and prints ``bit_errors``. In the sign-off run above it found no bit error in
-33 bits at tt, ss_cold and ff_hot, and the whole run took 117 s of wall time on 8 cores.
+33 bits at tt, ss_cold and ff_hot.
 
 The 33 bits are the 16 rows read once in each polarity and one read of row 0 ahead of the first
 read of a 1, which is scored like the others.

@@ -14,9 +14,11 @@ The read path change later narrowed the pull-downs back to 0.2 um, for the array
 note on array leakage), and the five crossings came back at ff_hot, at 0.279, 0.549, 0.634,
 0.731 and 1.304 V (``signoff sim signoff/outread.toml ncurve --corner ff_hot`` on the
 schematic, where the margin code refused the curve). The pull-downs were left at 0.2 um. The
-N-curve holds WWL high with both write bitlines at VDD, the read condition of a 6T cell, and
-this cell never meets it: a read does not open the write accesses, every write drives all 16
-columns of the row from the write drivers, and those drive WBL and WBLB from D and its
-complement at all times. The hold margin with WWL low is judged by ``hold_snm`` and the write
+N-curve holds WWL high with both write bitlines at VDD, the read condition of a 6T cell. A read
+does not open the write accesses. Since the write data is gated (``standby-worst-state.rst``),
+both bitlines are high between writes, so the selected row meets the condition at the start of
+a write, from WWL rising until the driven bitline falls (0.09 ns at ss_cold and 0.03 ns at
+ff_hot). Every write drives all 16 columns of the row, so each of those cells is written in the
+same cycle whatever the curve does. The hold margin with WWL low is judged by ``hold_snm`` and the write
 by ``write_margin``. At tt and ss_cold the curve still has three crossings: SVNM 383 mV and
 400 mV, SINM 52.6 uA and 39.9 uA, WTV 619 mV and 540 mV, WTI -3.59 uA and -2.58 uA.

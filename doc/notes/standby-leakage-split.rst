@@ -1,6 +1,10 @@
 Standby leakage of the cell and its spread
 ==========================================
 
+This note describes the cell and the standby states before the write data was gated, when WBL
+followed D with the clock stopped. The present states, with both write bitlines high, and their
+figures are in ``standby-worst-state.rst``.
+
 The array's standby current at ff_hot (ff, 1.32 V, 105 C) is 0.902 uA on the extracted column
 in the ``standby`` bench, against the 1.0 uA limit. Six mismatch samples of the same bench gave
 a mean of 0.980 uA and one array above the limit, because local threshold spread raises the

@@ -61,6 +61,16 @@ both bitlines were high again 1.86 ns after WWL fell, 0.13 ns before the next CL
 the gated data ended by LEB itself, the bitline had fallen 0.42 ns after WWL rose, and ENW to
 the cell flipping took 1.15 ns against the plan's 1.2 ns.
 
+Cost
+----
+
+The average power at tt rose from 288.3 to 371.0 uW (limit 400 uW, clean-clone CI run, macro
+with the extracted column). Every write now pulls one bitline of each of the 16 columns low and
+restores it, and the enable WDE with its 32 gates switches on every write. The split between
+these was not measured. Read access and the read window moved by less than 17 ps at every corner.
+The walk testbench stopped on 'timestep too small' at fs_hot, 166 ns into the run, with its
+0.2 ns step, and now runs with a 0.1 ns step.
+
 With mismatch
 -------------
 

@@ -29,28 +29,28 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | bit errors, function bench (slice, 48 bits read) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bit errors, walking one on the macro (256 bits read) | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, every input at t_su (access bench, 10 reads) | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.276 | 2.238 | 2.212 | 0.864 | 1.671 | 1.599 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1186 | 419.4 | 408.7 | 1520 | 823.8 | 930.1 |
-| RWL to RWLB skew at the far column (ps) | extracted | | 14.1 | 8.8 | 15.0 | 16.8 | 26.1 | 15.8 |
+| read access, CLK to Q, worst edge (ns) | extracted | 4.0 at ss_cold | 1.287 | 2.254 | 2.229 | 0.873 | 1.683 | 1.612 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | 250 min | 1183 | 416.0 | 403.6 | 1517 | 819.9 | 921.9 |
+| RWL to RWLB skew at the far column (ps) | extracted | | 13.9 | 7.3 | 14.7 | 16.9 | 26.2 | 17.2 |
 | fight ratio, cell against the engaged holder | extracted | 4 min | 9.99 | 8.36 | | 11.29 | 9.73 | 11.60 |
 | holder to leakage ratio, 16 cells against the holder | extracted | 3 min | 689.5 | 805.0 | | 391.5 | 2254 | 387.8 |
 | receiver output flips in 1 us holds | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bitline write margin, mean - 3 sigma of 30 samples (mV) | schematic | 120 min at ss_cold | | 295.8 | | | | |
 | hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | schematic | 150 min at ff_hot | | | | 324.4 | | |
-| standby current, array (uA) | extracted | 1.0 at ff_hot | | | | 0.735 | | |
-| standby current, array, mean + 3 sigma with mismatch (uA) | schematic cell, statistical | 0.9 at ff_hot | | | | 0.857 | | |
-| standby current, whole macro (uA) | extracted | | | | | 2.97 | | |
-| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 288.3 | | | | | |
-| read energy, alternating data (fJ a read) | extracted | | 1721 | 1424 | | 2213 | 1409 | 1402 |
-| read energy, repeated data (fJ a read) | extracted | | 1062 | 893 | | 1325 | 868 | 863 |
-| repeated over alternating read energy (%) | extracted | 40 (stretch) | 61.7 | 62.7 | | 59.9 | 61.6 | 61.6 |
+| standby current, array, worst state: every cell 1, every RBL held 0 (uA) | extracted | 1.0 at ff_hot | | | | STANDBYARRAY | | |
+| standby current, array, worst state, mean + 3 sigma with mismatch (uA) | schematic cell, statistical | 0.9 at ff_hot | | | | 1.136 (unmet) | | |
+| standby current, whole macro, worst state (uA) | extracted | | | | | STANDBYMACRO | | |
+| average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 371.0 | | | | | |
+| read energy, alternating data (fJ a read) | extracted | | 1737 | 1436 | | 2235 | 1431 | 1417 |
+| read energy, repeated data (fJ a read) | extracted | | 1085 | 904 | | 1365 | 886 | 881 |
+| repeated over alternating read energy (%) | extracted | 40 (stretch) | 62.5 | 63.0 | | 61.1 | 61.9 | 62.2 |
 | bit errors, drawn column alone, every row both ways (33 bits) | extracted | 0 | 0 | 0 | | 0 | | |
-| held RBL kick while both neighbours write (mV) | extracted, three columns | 50 max | 15.7 | 13.6 | | 25.5 | 32.3 | 21.7 |
-| receiver flips while both neighbours write | extracted, three columns | 0 | 0 | 0 | | 0 | 0 | 0 |
-| read access, worst edge (ns) | model | | 1.310 | 2.256 | | 0.893 | 1.746 | 1.627 |
-| model against the extracted column, access (%) | model | 15 | 2.66 | 1.04 | | 3.36 | 4.51 | 1.88 |
-| Vmin, fewer than one failing bit expected in 32 kb, from write margin, hold SNM, fight, read window and held RBL (V) | model | 0.9 (stretch) | 0.937 | 1.049 | | 0.798 | 0.930 | 0.904 |
+| held RBL kick while every column writes (mV) | extracted, three columns | 50 max | 18.8 | 17.3 | | 28.7 | 30.3 | 22.0 |
+| receiver flips while every column writes | extracted, three columns | 0 | 0 | 0 | | 0 | 0 | 0 |
+| read access, worst edge (ns) | model | | 1.318 | 2.268 | | 0.900 | 1.756 | 1.637 |
+| model against the extracted column, access (%) | model | 15 | 2.47 | 0.99 | | 3.08 | 4.31 | 1.77 |
+| Vmin, fewer than one failing bit expected in 32 kb, from write margin, hold SNM, fight, read window and held RBL (V) | model | 0.9 (stretch) | 0.936 | 1.049 | | 0.798 | 0.929 | 0.914 |
 | fight ratio, mean - 3 sigma, cell and schematic receiver (ratio) | model | 4 min at ss_cold | | 7.30 | | | | |
 | March C- bench, tests failed | RTL | 0 | 0 | | | | | |
 | stock flow at 200 MHz, worst slack over slow and fast corners, 5 % derate (ns) | routed | 0 min | 0.113 | | | | | |
@@ -58,16 +58,21 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | stock flow, antenna violations after repair | routed | 0 | 0 | | | | | |
 
 The mismatch rows sit where the corner and crossing runs gave the lowest ratio. The fight
-ratio with 30 samples at fs, 1.08 V, -40 C is 6.10 at mean less 3 sigma (limit 4), and the
-holder to leakage ratio with 30 samples at ff_hot is 316.6 (limit 3), both on the extracted
-column. The array's standby with mismatch comes from the `leakage` bench, which shifts each cell
-device's leakage by its mismatch (schematic cell); 30 samples of the macro's standby bench on the
-extracted column (`make mc`) gave 0.854 uA at mean plus 3 sigma against its 0.857 uA. The input hold margin to a kit flip-flop
-launch at ff, 1.32 V, -40 C is 55.9 ps on the slice with the extracted column (the project's row asks for 50 ps). The drawn column is
-DRC clean, matches its schematic in LVS, and covers 310.00 um2 (6.01 um by 51.58 um). The runs of
-every block at the crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at
--40 C, and the passives against the transistors) are in `doc/crossings.rst`, which gives the
-read path's crossings again after the read-port resize. The clean-clone CI run took 1531 s of
+ratio with 30 samples at fs, 1.08 V, -40 C is 6.16 at mean less 3 sigma (limit 4), and the
+holder to leakage ratio with 30 samples at ff_hot is 309.2 (limit 3), both on the extracted
+column. The standby bench holds three states with the clock stopped: the checkerboard and its
+inverse, and all ones with every RBL held 0, which sets the figure. In the checkerboard the
+array draws CHECKERARRAY uA. Both write bitlines of every column are high in standby
+(`doc/notes/standby-worst-state.rst`). The array's standby with mismatch comes from the
+`leakage` bench, which shifts each cell device's leakage by its mismatch (schematic cell), in
+the same three states. It gives 1.136 uA at mean plus 3 sigma in all ones, against the
+project's 0.9 uA row, which is listed as unmet, and 0.724 uA in the checkerboard. 30 samples of
+the macro's standby bench on the extracted column (`make mc`) gave MCSTANDBY uA at mean plus 3
+sigma against the `leakage` bench's 1.136 uA. The drawn column is DRC clean, matches its
+schematic in LVS, and covers 310.00 um2 (6.01 um by 51.58 um). The runs of every block at the
+crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
+passives against the transistors) are in `doc/crossings.rst`, which gives the write and read
+path's crossings again after the write data was gated. The clean-clone CI run took CIWALL s of
 wall time on 8 cores.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its view and run, the margin
@@ -79,8 +84,8 @@ at 200 MHz, or where the held RBL loses to leakage; it is 0.8 to 1.05 V, set by 
 corner, and misses the 0.9 V stretch row but at ff_hot. The planted faults of the macro
 configuration are the holder drawn too strong in the schematic and the layout, caught by the
 model's fight ratio (0.720 against at least 4 at ss_cold), the storage pull-ups drawn with width
-and length exchanged, caught by the array's standby with mismatch (1.492 uA against at most
-0.9 uA at ff_hot), and the March controller counting up in its down elements, caught by the
+and length exchanged in the schematic and the layout, caught by the array's standby
+(STRONGPULLUPS uA against at most 1.0 uA at ff_hot), and the March controller counting up in its down elements, caught by the
 March bench (6 tests failed). The write accesses drawn like the pull-ups raise the write margin
 instead of lowering it, so that fault stays a listed miss.
 
@@ -104,10 +109,15 @@ whatever the data. Three attempts at the periphery's energy are recorded in
 54.3 %, and the split of a repeated read there shows that sizing alone cannot reach 40 %. The
 replica row then got the wires of a drawn row (`doc/notes/control-wire-loads.rst`), which
 brought it back to 56.1 %. The read-port resize (`doc/notes/read-port-resize.rst`), with wider
-read gates on the wordlines and a wider read row driver, took it to 61.7 % (clean-clone CI run, extracted column). The design's own targets are missed too, in the same run. Access is
-1.28 ns against a 1.0 ns target at tt and 2.24 ns against 2.0 ns at ss_cold, well inside the
-4.0 ns limit, and the array's standby current is 0.73 uA against a 0.6 uA target. Unmet rows and parts not built yet are
-listed in `signoff/pending`.
+read gates on the wordlines and a wider read row driver, took it to 61.7 %, and it is 62.5 % at
+tt now (clean-clone CI run, extracted column). The design's own targets are missed too, in the
+same run. Access is 1.29 ns against a 1.0 ns target at tt and 2.25 ns against 2.0 ns at
+ss_cold, well inside the 4.0 ns limit, the array's standby current is STANDBYARRAY uA against a
+0.6 uA target, and the average power is 371.0 uW against a 250 uW target (400 uW limit). Gating
+the write data raised the average power from 288.3 uW: every write now pulls one bitline of
+all 16 columns low and restores it, and the enable WDE and its 32 gates switch on every write.
+The split between these was not measured. Unmet rows and parts not built yet are listed in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -154,7 +164,7 @@ list and its own wall time. The layout tools Magic, Netgen and KLayout must be o
 
 | port | direction | function |
 |---|---|---|
-| CLK | in | one operation a cycle, 200 MHz, duty 45 to 55 % |
+| CLK | in | one operation a cycle, 200 MHz at 45 % duty (high phase 2.25 ns, low phase 2.75 ns), the only duty that the project's runs cover; with a 55 % duty the macro reads wrong data at ss_cold |
 | CE | in | chip enable; CE = 0 is a no-operation and fires no wordline |
 | WE | in | 1 writes D to A, 0 reads A to Q |
 | A[3:0] | in | word address |
@@ -176,19 +186,16 @@ stopped, whatever D holds.
 | timing | value | set by |
 |---|---|---|
 | setup, CE, WE, A and D to CLK rising (t_su) | 0.40 ns | the WE path to the ENW gate at ss, 1.08 V |
-| hold, CE, WE, A and D after CLK rising (t_h) | 16 ps | the input latches: the largest hold time found, 15.6 ps at sf, 1.08 V, -40 C, to within 3.125 ps |
+| hold, CE, WE, A and D after CLK rising (t_h) | 43.75 ps at ff, 1.32 V, -40 C | the input latches, which close only when LE has fallen after CLK rising. The hold time is longer at the slower corners, so inputs that change 16 ps after CLK rising are taken wrongly at tt, ff_hot, sf at 1.08 V and -40 C, and ff at 1.32 V and -40 C |
 | read window | CLK high | ENR is high while CLK is high |
 
-The hold time was found by the `hold` bench, which moves every input a set delay after CLK
-rising and halves the delay between a passing and a failing run. Its largest value is 15.6 ps,
-at sf, 1.08 V, -40 C, over the five processes at -40 C, sf, fs and ff at 105 C, tt at 27 C,
-ss at 105 C and ff at 1.08 V, -40 C (`signoff sim signoff/outread.toml hold` at each, on the
-slice with the extracted column). It was 0 ps before the latch enable wires were given the
-drawn column's width (`doc/notes/control-wire-loads.rst`). The least margin to inputs launched
-by a kit flip-flop (`sg13g2_dfrbpq_1`) on the same clock is at ff, 1.32 V, -40 C. There the
-flip-flop changes its output 100 ps after CLK rising against a hold time of 0 ps, so such
-inputs hold with a margin of 99.9 ps, which is what clock skew between the launching
-flip-flops and the macro may take (row `hold_margin_fast_cold`, at least 50 ps).
+The hold time comes from the `hold` bench on the slice with the extracted column, which moves
+every input a set delay after CLK rising and halves the delay between a passing and a failing
+run (`signoff sim signoff/outread.toml hold --corner ff_hot --at temp=-40`). Inputs should come
+from flip-flops on the same clock edge, as in the function bench. The least
+margin to a kit flip-flop (`sg13g2_dfrbpq_1`) launch is at ff, 1.32 V, -40 C, where the
+flip-flop is fastest: 57.56 ps in the clean-clone CI run (row `hold_margin_fast_cold`, at
+least 50 ps), which is what clock skew between the launching flip-flops and the macro may take.
 
 The setup time covers the A, CE, WE and D paths at every corner. With every input switched
 0.30 ns before CLK at ss_cold, the latched write select settled only 23 ps ahead of the clock at
@@ -240,7 +247,7 @@ columns abutted at the pitch form the leaf `outread_three_columns` (929.99 um2),
 and LVS check the shared edges and the `neighbour` bench runs. Every bench simulates the
 extraction (capacitance, `signoff/outread.toml` names the layouts), with each capacitor scaled
 by the kit's cap corner factor. The extraction carries the column's own bitline and wordline
-wires: 15.27 fF on RBL, 14.40 fF on WBL and 11.21 fF on WBLB, and 3.59 fF of WWL, 2.47 fF of
+wires: 15.27 fF on RBL, 14.42 fF on WBL and 11.20 fF on WBLB, and 3.59 fF of WWL, 2.47 fF of
 RWL and 2.29 fF of RWLB a row. Of RBL's figure, 4.70 fF is to VSS, 2.14 fF to VDDA and 0.29 fF
 to its own WBLB. In the middle of the three-column leaf RBL carries 16.89 fF, of which 0.21 fF is
 to the next column's WBL and 0.06 fF to its WBLB. These capacitances are nominal figures of the
