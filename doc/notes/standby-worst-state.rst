@@ -39,14 +39,14 @@ write driver, so no write access leaks from VDDA in standby.
    * - checkerboard and its inverse
      - 0.735
      - 0.623
-     - 3.147
+     - 3.158
    * - all ones, RBL held 0
      - 1.172
      - 0.950
-     - 3.493
+     - 3.504
 
-The figures are from ``signoff sim signoff/outread.toml standby --corner ff_hot`` before and
-after the change. All ones sets the figure. Its remaining VDDA current is the pass gate into
+The figures before the change are from ``signoff sim signoff/outread.toml standby --corner
+ff_hot``, and those after it from the clean-clone CI run. All ones sets the figure. Its remaining VDDA current is the pass gate into
 the held 0, the read inverter's off NMOS, the off pull-down and the off pull-up of every cell.
 The whole macro rises in the checkerboard, because the low node's access leakage now comes from
 VDD in every cell and the gating cells leak too.
@@ -77,7 +77,11 @@ With mismatch
 The ``leakage`` bench takes its statistical figure over the same three states and now models
 both bitlines high in each of them. At ff_hot on the schematic cell it gives 0.997 uA nominal,
 a mean of 1.091 uA and 1.136 uA at mean plus 3 sigma in all ones, against the project's 0.9 uA
-row, while the checkerboard gives 0.724 uA there. The row is listed as unmet. With both
+row, while the checkerboard gives 0.724 uA there. The row is listed as unmet. ``make mc`` ran 30
+samples of the macro's ``standby`` bench on the extracted column (``signoff sim benches/mc.toml
+standby --corner ff_hot --samples 30``): a mean of 1.037 uA with a standard deviation of
+0.0164 uA, 1.086 uA at mean plus 3 sigma, from 0.989 to 1.067 uA. So 29 of the 30 arrays drew
+more than the specification's 1.0 uA in all ones, whose row is judged nominal and is met. With both
 bitlines high, the cell's VDDA current in all ones is three NMOS off with the full supply
 across them (pull-down, read inverter and pass gate) and two PMOS (pass gate and pull-up). In
 this kit the least leaking NMOS is 0.2/0.13 um, at 0.87 nA at ff_hot, since a narrower one leaks

@@ -38,9 +38,9 @@ column "ss 105" is ss at 1.08 V and 105 C.
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | 0 | 0 | 0 | | 0 | 0 | 0 |
 | bitline write margin, mean - 3 sigma of 30 samples (mV) | schematic | 120 min at ss_cold | | 295.8 | | | | |
 | hold SNM at 1.08 V, mean - 3 sigma of 30 samples (mV) | schematic | 150 min at ff_hot | | | | 324.4 | | |
-| standby current, array, worst state: every cell 1, every RBL held 0 (uA) | extracted | 1.0 at ff_hot | | | | STANDBYARRAY | | |
+| standby current, array, worst state: every cell 1, every RBL held 0 (uA) | extracted | 1.0 at ff_hot | | | | 0.950 | | |
 | standby current, array, worst state, mean + 3 sigma with mismatch (uA) | schematic cell, statistical | 0.9 at ff_hot | | | | 1.136 (unmet) | | |
-| standby current, whole macro, worst state (uA) | extracted | | | | | STANDBYMACRO | | |
+| standby current, whole macro, worst state (uA) | extracted | | | | | 3.50 | | |
 | average power, 200 MHz, random reads and writes (uW) | extracted | 400 at tt | 371.0 | | | | | |
 | read energy, alternating data (fJ a read) | extracted | | 1737 | 1436 | | 2235 | 1431 | 1417 |
 | read energy, repeated data (fJ a read) | extracted | | 1085 | 904 | | 1365 | 886 | 881 |
@@ -62,13 +62,15 @@ ratio with 30 samples at fs, 1.08 V, -40 C is 6.16 at mean less 3 sigma (limit 4
 holder to leakage ratio with 30 samples at ff_hot is 309.2 (limit 3), both on the extracted
 column. The standby bench holds three states with the clock stopped: the checkerboard and its
 inverse, and all ones with every RBL held 0, which sets the figure. In the checkerboard the
-array draws CHECKERARRAY uA. Both write bitlines of every column are high in standby
+array draws 0.623 uA. Both write bitlines of every column are high in standby
 (`doc/notes/standby-worst-state.rst`). The array's standby with mismatch comes from the
 `leakage` bench, which shifts each cell device's leakage by its mismatch (schematic cell), in
 the same three states. It gives 1.136 uA at mean plus 3 sigma in all ones, against the
 project's 0.9 uA row, which is listed as unmet, and 0.724 uA in the checkerboard. 30 samples of
-the macro's standby bench on the extracted column (`make mc`) gave MCSTANDBY uA at mean plus 3
-sigma against the `leakage` bench's 1.136 uA. The drawn column is DRC clean, matches its
+the macro's standby bench on the extracted column (`make mc`) gave a mean of 1.037 uA and
+1.086 uA at mean plus 3 sigma, against the `leakage` bench's 1.091 and 1.136 uA. With mismatch,
+29 of the 30 arrays drew more than the specification's 1.0 uA in all ones at ff_hot, while the
+limit's own row, which is nominal, is met at 0.950 uA. The drawn column is DRC clean, matches its
 schematic in LVS, and covers 310.00 um2 (6.01 um by 51.58 um). The runs of every block at the
 crossings of the ranges (ff at 1.32 V and -40 C, ff at 1.08 V, sf and fs at -40 C, and the
 passives against the transistors) are in `doc/crossings.rst`, which gives the write and read
@@ -85,7 +87,7 @@ corner, and misses the 0.9 V stretch row but at ff_hot. The planted faults of th
 configuration are the holder drawn too strong in the schematic and the layout, caught by the
 model's fight ratio (0.720 against at least 4 at ss_cold), the storage pull-ups drawn with width
 and length exchanged in the schematic and the layout, caught by the array's standby
-(STRONGPULLUPS uA against at most 1.0 uA at ff_hot), and the March controller counting up in its down elements, caught by the
+(1.568 uA against at most 1.0 uA at ff_hot), and the March controller counting up in its down elements, caught by the
 March bench (6 tests failed). The write accesses drawn like the pull-ups raise the write margin
 instead of lowering it, so that fault stays a listed miss.
 
@@ -112,7 +114,7 @@ brought it back to 56.1 %. The read-port resize (`doc/notes/read-port-resize.rst
 read gates on the wordlines and a wider read row driver, took it to 61.7 %, and it is 62.5 % at
 tt now (clean-clone CI run, extracted column). The design's own targets are missed too, in the
 same run. Access is 1.29 ns against a 1.0 ns target at tt and 2.25 ns against 2.0 ns at
-ss_cold, well inside the 4.0 ns limit, the array's standby current is STANDBYARRAY uA against a
+ss_cold, well inside the 4.0 ns limit, the array's standby current is 0.950 uA against a
 0.6 uA target, and the average power is 371.0 uW against a 250 uW target (400 uW limit). Gating
 the write data raised the average power from 288.3 uW: every write now pulls one bitline of
 all 16 columns low and restores it, and the enable WDE and its 32 gates switch on every write.
@@ -293,7 +295,7 @@ switch 0.3 ns after CLK rising, which keeps their run time down. The transient b
 | rblleak | column: RBL held 1 us against 16 cells storing the opposite value, both polarities | holder_to_leak_ratio, rbl_excursion_mv, rxo_flips |
 | skew | column with its row's load: far row read with RWLB on time, 50 ps late and 50 ps early at the cell's pins | bit_errors, access_change_ps |
 | hold | slice: every input moved a set delay after CLK rising, the delay halved between a pass and a fail; a kit flip-flop's launch delay beside it | t_hold_ps, hold_margin_ps |
-| neighbour | three-column leaf, extracted: the middle column's RBL held at 1 and then at 0 against 16 cells storing the opposite value, while both neighbours write toggling data into one row after another at 200 MHz | rbl_kick_one_mv, rbl_kick_zero_mv, rbl_kick_mv, wbl_toggles, rxo_flips |
+| neighbour | three-column leaf, extracted: the middle column's RBL held at 1 and then at 0 against 16 cells storing the opposite value, while all three columns write into one row after another at 200 MHz, the neighbours toggling data and the middle column its stored value | rbl_kick_one_mv, rbl_kick_zero_mv, rbl_kick_mv, wbl_toggles (crossings of VDD/2 by the neighbours' WBL and WBLB), rxo_flips |
 | leakage (command `python3 -m outread.leakage bench`) | cell schematic alone, in every cell state of the standby bench's three states with both write bitlines high, nominal and with each of the kit's mismatch terms shifted by one sigma either way, summed over the 256 cells, the worst state taken with Clark's moments of the maximum | i_array_nominal_ua, i_array_mean_ua, i_array_sigma_ua, i_array_mean_plus_3sigma_ua, i_cells_vdd_nominal_ua, i_cells_total_nominal_ua, i_cells_total_mean_plus_3sigma_ua, i_array_STATE_nominal_ua and i_array_STATE_mean_plus_3sigma_ua for each state, split_CLASS_na for each device class in the worst state; `leakage_split.csv` and `leakage_terms.csv` in the run folder |
 | column (`signoff/outread_column.toml`) | extracted column alone, inputs through kit cells, every row written and read both ways | bit_errors |
 | model (command) | the model's block simulations at the corner, the model, and the access bench on the slice at the same corner (`doc/model.rst`, `doc/margin_model.rst`) | model_access_ns, transistor_access_ns, access_error_pct, vmin_v, margin means and sigmas |

@@ -23,17 +23,18 @@ These items of the sign-off were not passed. A pending item is open, and is stil
 
 | run | check | item | status | result |
 |---|---|---|---|---|
+| macro sign-off | spec | `standby_current_mismatch` | fail, open: 1.136 uA at mean + 3 sigma at ff_hot in the all_ones state (every cell 1, every RBL held 0, both write bitlines high) against 0.9 uA, 0.997 uA nominal and 1.091 uA mean (leakage bench, schematic cell, signoff sim signoff/outread.toml leakage --corner ff_hot); the checkerboard gives 0.724 uA; the row now takes the worst of the standby bench's three states, and there three off NMOS a cell at this kit's least leaking size (0.2/0.13 um, 0.87 nA) already take 0.67 uA of the array; no attempt to cut it further has been recorded yet | 1.13556 uA (at most 0.9) at ff_hot |
 | macro sign-off | faults | `weak_access` | fail, open: listed miss: write accesses drawn at the pull-ups' 0.15/0.5 um raise the write margin (358.8 mV at mean - 3 sigma against 295.8 mV, bwm at ss_cold, 30 samples, schematic), because this kit's NMOS threshold falls with length; the design is not weakened to catch it | no item of spec:write_margin went from pass to fail; see build/signoff/outread/faults/weak_access |
 
 ## Block diagram
 
 ```text
  A,CE,WE,D --> ctrl: 22 input latches, clock buffer --ENR/ENW--> rowdec --WWL,RWL,RWLB (16 rows)--+
-                 | D latched                                                                      v
+                 | D latched, gated by the write (D, DB)                                          v
                  +-------------> wdrv -- WBL,WBLB --> column: 16 x cell on WBL/WBLB/RBL --> rx + holder --> olat --> Q
 ```
 
-The control block latches CE, WE, A and D in transparent latches that close at CLK rising, and gates CLK with the latched CE and WE into ENR and ENW. The row decoder (a 2 to 4 predecoder pair and 16 row drivers) fires WWL for a write, or RWL and RWLB for a read, while CLK is high. Each of the 16 columns holds 16 cells, the inverter write driver and the skewed-inverter receiver with its bus holder, and drives one output latch that is transparent while ENR is high.
+The control block latches CE, WE, A and D in transparent latches that close at CLK rising, and gates CLK with the latched CE and WE into ENR and ENW. The row decoder (a 2 to 4 predecoder pair and 16 row drivers) fires WWL for a write, or RWL and RWLB for a read, while CLK is high. Each of the 16 columns holds 16 cells, the inverter write driver and the skewed-inverter receiver with its bus holder, and drives one output latch that is transparent while ENR is high. The latched D reaches the write drivers only in a write, from CLK rising until the latches reopen, so both write bitlines stay high between writes and while the clock is stopped.
 
 ## Ports
 
@@ -55,7 +56,7 @@ The control block latches CE, WE, A and D in transparent latches that close at C
 |---|---|
 | supply, VDD = VDDA | 1.08 to 1.32 V |
 | junction temperature | -40 to 105 C |
-| clock | 200 MHz (5 ns cycle), duty 45 to 55 % |
+| clock | 200 MHz (5 ns cycle), duty 45 % (high phase 2.25 ns, low phase 2.75 ns), the only duty that the testbenches run; with a 55 % duty the macro reads wrong data at ss_cold |
 | Q load in every testbench | a kit flip-flop (sg13g2_dfrbpq_1) and 10 fF |
 
 The sign-off runs every bench at the corners below. A row may add conditions to a corner, such as ss_cold at 105 C, which is slower than ss_cold in this PDK.
@@ -74,14 +75,14 @@ CE, WE, A and D are sampled at CLK rising and the operation runs while CLK is hi
 
 | figure | view | run | limit | tt | ss_cold | ss_cold, 105 C | ff_hot | ff_hot, -40 C | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup time applied, every input to CLK rising, t_su (ns) | extracted | macro sign-off, access | – | 0.3997 | 0.3952 | 0.3969 | 0.3988 | – | 0.3973 | 0.3972 |
+| setup time applied, every input to CLK rising, t_su (ns) | extracted | macro sign-off, access | – | 0.3982 | 0.3949 | 0.3952 | 0.3986 | – | 0.3976 | 0.399 |
 | bit errors, every input switched t_su before CLK rising | extracted | macro sign-off, access | at most 0 | 0 | 0 | – | 0 | – | 0 | 0 |
-| hold time, every input after CLK rising, t_h (ps) | extracted | macro sign-off, hold | – | – | – | – | – | 43.75 | – | – |
-| hold margin to a kit flip-flop launch (ps) | extracted | macro sign-off, hold | at least 50 at ff_hot, -40 C | – | – | – | – | 55.92 | – | – |
-| read access, CLK to Q, Q rising (ns) | extracted | macro sign-off, access | – | 1.276 | 2.238 | 2.212 | 0.8354 | – | 1.671 | 1.599 |
-| read access, CLK to Q, Q falling (ns) | extracted | macro sign-off, access | – | 1.247 | 2.209 | 2.147 | 0.8639 | – | 1.621 | 1.597 |
-| read access, CLK to Q, worst edge (ns) | extracted | macro sign-off, access | at most 4 at ss_cold; at most 4 at ss_cold, 105 C | 1.276 | 2.238 | 2.212 | 0.8639 | – | 1.671 | 1.599 |
-| read window slack, receiver settled to ENR falling (ps) | extracted | macro sign-off, access | at least 250; at least 250 at ss_cold, 105 C | 1186 | 419.4 | 408.7 | 1520 | – | 823.8 | 930.1 |
+| hold time, every input after CLK rising, t_h (ps), measured at ff, 1.32 V, -40 C only and longer at slower corners | extracted | macro sign-off, hold | – | – | – | – | – | 43.75 | – | – |
+| hold margin to a kit flip-flop launch (ps) | extracted | macro sign-off, hold | at least 50 at ff_hot, -40 C | – | – | – | – | 57.56 | – | – |
+| read access, CLK to Q, Q rising (ns) | extracted | macro sign-off, access | – | 1.286 | 2.254 | 2.229 | 0.8429 | – | 1.683 | 1.611 |
+| read access, CLK to Q, Q falling (ns) | extracted | macro sign-off, access | – | 1.258 | 2.222 | 2.162 | 0.8731 | – | 1.631 | 1.609 |
+| read access, CLK to Q, worst edge (ns) | extracted | macro sign-off, access | at most 4 at ss_cold; at most 4 at ss_cold, 105 C | 1.286 | 2.254 | 2.229 | 0.8731 | – | 1.683 | 1.611 |
+| read window slack, receiver settled to ENR falling (ps) | extracted | macro sign-off, access | at least 250; at least 250 at ss_cold, 105 C | 1183 | 416 | 403.6 | 1517 | – | 819.9 | 921.9 |
 | bit errors, pattern set at a 5 ns cycle (slice) | extracted | macro sign-off, function | at most 0; at most 0 at ss_cold, 105 C | 0 | 0 | 0 | 0 | – | 0 | 0 |
 | bits read, pattern set (slice) | extracted | macro sign-off, function | – | 48 | 48 | 48 | 48 | – | 48 | 48 |
 | bit errors, walking one at a 5 ns cycle (macro) | extracted | macro sign-off, walk | at most 0 | 0 | 0 | – | 0 | – | 0 | 0 |
@@ -89,16 +90,16 @@ CE, WE, A and D are sampled at CLK rising and the operation runs while CLK is hi
 
 ## Power
 
-The standby testbench sets every cell, RBL and output latch, stops the clock and averages the supply current after the macro has settled, for the checkerboard and its inverse. The energy testbench reads two rows holding 0x0000 and 0xFFFF alternately, then the same reads of equal data.
+The standby testbench sets every cell, RBL and output latch, stops the clock and averages the supply current after the macro has settled, in three states: the checkerboard and its inverse, and every cell storing 1 with every RBL held 0. Its figure is the worst of the three, which all ones sets. The energy testbench reads two rows holding 0x0000 and 0xFFFF alternately, then the same reads of equal data.
 
 | figure | view | run | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| average power, random reads and writes at 200 MHz (uW) | extracted | macro sign-off, power | at most 400 at tt | 288.3 | – | – | – | – |
-| standby current, array, clock stopped (uA) | extracted | macro sign-off, standby | at most 1 at ff_hot | – | – | 0.7346 | – | – |
-| standby current, whole macro, clock stopped (uA) | extracted | macro sign-off, standby | – | – | – | 2.972 | – | – |
-| read energy, alternating data (fJ a read) | extracted | macro sign-off, energy | – | 1721 | 1424 | 2213 | 1409 | 1402 |
-| read energy, repeated data (fJ a read) | extracted | macro sign-off, energy | – | 1062 | 893.1 | 1325 | 868.5 | 863.4 |
-| repeated over alternating read energy (%) | extracted | macro sign-off, energy | at most 40 (stretch) | 61.71 (missed, stretch) | 62.72 (missed, stretch) | 59.9 (missed, stretch) | 61.63 (missed, stretch) | 61.57 (missed, stretch) |
+| average power, random reads and writes at 200 MHz (uW) | extracted | macro sign-off, power | at most 400 at tt | 371 | – | – | – | – |
+| standby current, array, clock stopped (uA) | extracted | macro sign-off, standby | at most 1 at ff_hot | – | – | 0.9496 | – | – |
+| standby current, whole macro, clock stopped (uA) | extracted | macro sign-off, standby | – | – | – | 3.504 | – | – |
+| read energy, alternating data (fJ a read) | extracted | macro sign-off, energy | – | 1737 | 1436 | 2235 | 1431 | 1417 |
+| read energy, repeated data (fJ a read) | extracted | macro sign-off, energy | – | 1085 | 903.9 | 1365 | 886.2 | 880.9 |
+| repeated over alternating read energy (%) | extracted | macro sign-off, energy | at most 40 (stretch) | 62.45 (missed, stretch) | 62.95 (missed, stretch) | 61.08 (missed, stretch) | 61.91 (missed, stretch) | 62.16 (missed, stretch) |
 
 ## Margins
 
@@ -112,16 +113,16 @@ Each margin is judged at mean less 3 sigma of its mismatch samples. The macro si
 | hold SNM (mV) | schematic | macro sign-off, hsnm | ff_hot, 1.08 V | 30 | 362.6 | 12.73 | 324.4 | at least 150 |
 | hold SNM (mV) | schematic | Monte Carlo, hsnm | ff_hot, 1.08 V | 300 | 357.8 | 12.24 | 321.1 | at least 150 |
 | hold SNM (mV) | model | macro sign-off, model | ff_hot, 1.08 V | – | 358.7 | 11.96 | 322.8 | at least 150 |
-| fight ratio | extracted | macro sign-off, fight | fs_hot, -40 C | 30 | 6.88 | 0.2583 | 6.105 | at least 4 |
-| fight ratio | extracted | Monte Carlo, fight | ss_cold, -40 C | 300 | 8.334 | 0.3647 | 7.24 | at least 4 |
-| holder to leakage ratio | extracted | macro sign-off, rblleak | ff_hot | 30 | 392.6 | 25.33 | 316.6 | at least 3 |
-| holder to leakage ratio | extracted | Monte Carlo, rblleak | ff_hot | 300 | 388 | 26.06 | 309.8 | at least 3 |
+| fight ratio | extracted | macro sign-off, fight | fs_hot, -40 C | 30 | 6.984 | 0.2749 | 6.16 | at least 4 |
+| fight ratio | extracted | Monte Carlo, fight | ss_cold, -40 C | 300 | 8.301 | 0.3713 | 7.188 | at least 4 |
+| holder to leakage ratio | extracted | macro sign-off, rblleak | ff_hot | 30 | 382.7 | 24.51 | 309.2 | at least 3 |
+| holder to leakage ratio | extracted | Monte Carlo, rblleak | ff_hot | 300 | 389.9 | 27.07 | 308.7 | at least 3 |
 
 The model's fight margin is the natural log of the cell's read current over the holder's current, on the cell and the receiver alone, while the samples are of the extracted column. The table compares the logs.
 
 | run | view | where | samples | mean of ln ratio | sigma of ln ratio | ratio at mean - 3 sigma |
 |---|---|---|---|---|---|---|
-| Monte Carlo, fight | extracted | ss_cold, -40 C | 300 | 2.119 | 0.04383 | 7.3 |
+| Monte Carlo, fight | extracted | ss_cold, -40 C | 300 | 2.115 | 0.04479 | 7.25 |
 | macro sign-off, model | model, cell and receiver | ss_cold, 1.08 V | – | 2.126 | 0.04606 | 7.299 |
 
 ![margin distributions](datasheet_margins.png)
@@ -135,11 +136,11 @@ RBL has three failures of its own instead of those of a precharged bitline. The 
 | figure | view | run | limit | tt | ss_cold | ss_cold, 105 C | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | fight ratio, cell against the engaged holder | extracted | macro sign-off, fight | at least 4 | 9.994 | 8.358 | – | 11.29 | 9.728 | 11.6 |
-| holder to leakage ratio, 16 cells against the holder | extracted | macro sign-off, rblleak | at least 3 | 689.5 | 805 | – | 391.5 | 2254 | 387.8 |
+| holder to leakage ratio, 16 cells against the holder | extracted | macro sign-off, rblleak | at least 3 | 689.5 | 805 | – | 391.5 | 2254 | 387.9 |
 | receiver output flips in 1 us holds | extracted | macro sign-off, rblleak | at most 0 | 0 | 0 | – | 0 | 0 | 0 |
-| RWL to RWLB skew at the far column (ps) | extracted | macro sign-off, access | – | 14.07 | 8.76 | 15 | 16.79 | 26.05 | 15.83 |
+| RWL to RWLB skew at the far column (ps) | extracted | macro sign-off, access | – | 13.92 | 7.32 | 14.74 | 16.91 | 26.2 | 17.21 |
 | bit errors, far row read at 0 and +-50 ps of RWLB skew | extracted | macro sign-off, skew | at most 0 | 0 | 0 | – | 0 | 0 | 0 |
-| largest slow-down of RWL to receiver output with +-50 ps of skew (ps) | extracted | macro sign-off, skew | – | 10.67 | 14.62 | – | 9 | 13.07 | 9.63 |
+| largest slow-down of RWL to receiver output with +-50 ps of skew (ps) | extracted | macro sign-off, skew | – | 10.64 | 14.56 | – | 8.98 | 13.01 | 9.57 |
 
 ## Model
 
@@ -147,19 +148,19 @@ The Python model (`outread/model.py`) integrates RBL from the cell and holder cu
 
 | figure | view | run | limit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| model read access, worst edge (ns) | model | macro sign-off, model | – | 1.31 | 2.256 | 0.893 | 1.746 | 1.627 |
-| transistor read access, worst edge (ns) | extracted | macro sign-off, model | – | 1.276 | 2.238 | 0.8639 | 1.671 | 1.599 |
-| model against transistors, access (%) | model and extracted | macro sign-off, model | at most 15 | 2.66 | 1.04 | 3.36 | 4.51 | 1.88 |
-| model Vmin, fewer than one failing bit in 32 kb (V) | model | macro sign-off, model | at most 0.9 (stretch) | 0.9367 (missed, stretch) | 1.049 (missed, stretch) | 0.7977 | 0.9299 (missed, stretch) | 0.9044 (missed, stretch) |
+| model read access, worst edge (ns) | model | macro sign-off, model | – | 1.318 | 2.268 | 0.9 | 1.756 | 1.637 |
+| transistor read access, worst edge (ns) | extracted | macro sign-off, model | – | 1.286 | 2.254 | 0.8731 | 1.683 | 1.611 |
+| model against transistors, access (%) | model and extracted | macro sign-off, model | at most 15 | 2.47 | 0.99 | 3.08 | 4.31 | 1.77 |
+| model Vmin, fewer than one failing bit in 32 kb (V) | model | macro sign-off, model | at most 0.9 (stretch) | 0.936 (missed, stretch) | 1.049 (missed, stretch) | 0.798 | 0.9292 (missed, stretch) | 0.9136 (missed, stretch) |
 
 `make model` sweeps the model at tt against supply and RBL load (`build/model/access_sweep.csv`), and checks points of the sweep against the access testbench on the slice with the extracted column, whose RBL is loaded with the extra capacitance (`build/model/access_checks.csv`).
 
 | point | VDD (V) | RBL load (x) | model (ns) | transistors (ns) | error (%) |
 |---|---|---|---|---|---|
-| fitted | 1.2 | 1 | 1.31 | 1.276 | 2.66 |
-| double_load | 1.2 | 2 | 1.599 | 1.563 | 3.05 |
-| quadruple_load | 1.2 | 4 | 2.146 | 2.111 | 9.1 |
-| low_supply | 1 | 1 | 2.111 | 2.077 | 1.99 |
+| fitted | 1.2 | 1 | 1.318 | 1.286 | 2.47 |
+| double_load | 1.2 | 2 | 1.608 | 1.576 | 3.01 |
+| quadruple_load | 1.2 | 4 | 2.155 | 2.127 | 8.95 |
+| low_supply | 1 | 1 | 2.125 | 2.09 | 1.97 |
 
 ![read access against supply and RBL load](datasheet_access.png)
 
@@ -193,7 +194,7 @@ The column (16 cells, the receiver and the write driver) is drawn by the Magic T
 |---|---|---|---|
 | area (um2) | drawn layout | column sign-off | 310 |
 | DRC | drawn layout | column sign-off | pass (outread_column: pass, no violation; outread_three_columns: pass, no violation) |
-| LVS | drawn layout against the schematic | column sign-off | pass (outread_column: pass, 176 devices and 54 ports match; outread_three_columns: pass, 528 devices and 60 ports match) |
+| LVS | drawn layout against the schematic | column sign-off | pass (outread_column: pass, 174 devices and 55 ports match; outread_three_columns: pass, 522 devices and 63 ports match) |
 
 | figure | view | run | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -213,34 +214,34 @@ Macro sign-off (`signoff run signoff/outread.toml`):
 |---|---|---|---|---|---|---|
 | `no_bit_errors_typical` | `function.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
 | `no_bit_errors` | `function.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `read_access` | `access.t_access_ns` | at most 4 ns | 2.238 ns | ss_cold | extracted | met |
+| `read_access` | `access.t_access_ns` | at most 4 ns | 2.254 ns | ss_cold | extracted | met |
 | `write_margin` | `bwm.bwm_mv` | at least 120 mV | 295.8 mV | ss_cold, mean - 3 sigma of 30 samples | schematic | met |
 | `hold_snm` | `hsnm.hsnm_mv` | at least 150 mV | 324.4 mV | ff_hot, 1.08 V, mean - 3 sigma of 30 samples | schematic | met |
-| `standby_current` | `standby.i_array_ua` | at most 1 uA | 0.7346 uA | ff_hot | extracted | met |
-| `average_power` | `power.p_avg_uw` | at most 400 uW | 288.3 uW | tt | extracted | met |
-| `model_access_agreement` | `model.access_error_pct` | at most 15 % | 4.51 % | sf_hot | model and extracted | met |
+| `standby_current` | `standby.i_array_ua` | at most 1 uA | 0.9496 uA | ff_hot | extracted | met |
+| `average_power` | `power.p_avg_uw` | at most 400 uW | 371 uW | tt | extracted | met |
+| `model_access_agreement` | `model.access_error_pct` | at most 15 % | 4.31 % | sf_hot | model and extracted | met |
 | `model_vmin` | `model.vmin_v` | at most 0.9 V (stretch) | 1.049 V | ss_cold | model | missed (stretch) |
-| `read_energy_ratio` | `energy.repeat_to_alternate_pct` | at most 40 % (stretch) | 62.72 % | ss_cold | extracted | missed (stretch) |
+| `read_energy_ratio` | `energy.repeat_to_alternate_pct` | at most 40 % (stretch) | 62.95 % | ss_cold | extracted | missed (stretch) |
 | `logic_bench` | `bist.failures` | at most 0 tests | 0 tests | tt | RTL | met |
 | `logic_slack` | `flow.worst_slack_ns` | at least 0 ns | 0.1134 ns | tt | routed layout | met |
 | `logic_routed` | `flow.route_violations` | at most 0 violations | 0 violations | tt | routed layout | met |
 | `no_bit_errors_ss_hot` | `function.bit_errors` | at most 0 bits | 0 bits | ss_cold, 105 C | extracted | met |
-| `read_access_ss_hot` | `access.t_access_ns` | at most 4 ns | 2.212 ns | ss_cold, 105 C | extracted | met |
+| `read_access_ss_hot` | `access.t_access_ns` | at most 4 ns | 2.229 ns | ss_cold, 105 C | extracted | met |
 | `macro_bit_errors` | `walk.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
 | `setup_bit_errors` | `access.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `read_window_slack` | `access.window_slack_ps` | at least 250 ps | 419.4 ps | ss_cold | extracted | met |
-| `read_window_slack_ss_hot` | `access.window_slack_ps` | at least 250 ps | 408.7 ps | ss_cold, 105 C | extracted | met |
+| `read_window_slack` | `access.window_slack_ps` | at least 250 ps | 416 ps | ss_cold | extracted | met |
+| `read_window_slack_ss_hot` | `access.window_slack_ps` | at least 250 ps | 403.6 ps | ss_cold, 105 C | extracted | met |
 | `fight_ratio` | `fight.fight_ratio` | at least 4 | 8.358 | ss_cold | extracted | met |
-| `fight_ratio_mismatch` | `fight.fight_ratio` | at least 4 | 6.105 | fs_hot, -40 C, mean - 3 sigma of 30 samples | extracted | met |
-| `holder_to_leak_ratio` | `rblleak.holder_to_leak_ratio` | at least 3 | 387.8 | fs_hot | extracted | met |
-| `holder_to_leak_ratio_mismatch` | `rblleak.holder_to_leak_ratio` | at least 3 | 316.6 | ff_hot, mean - 3 sigma of 30 samples | extracted | met |
+| `fight_ratio_mismatch` | `fight.fight_ratio` | at least 4 | 6.16 | fs_hot, -40 C, mean - 3 sigma of 30 samples | extracted | met |
+| `holder_to_leak_ratio` | `rblleak.holder_to_leak_ratio` | at least 3 | 387.9 | fs_hot | extracted | met |
+| `holder_to_leak_ratio_mismatch` | `rblleak.holder_to_leak_ratio` | at least 3 | 309.2 | ff_hot, mean - 3 sigma of 30 samples | extracted | met |
 | `rxo_flips` | `rblleak.rxo_flips` | at most 0 crossings | 0 crossings | tt | extracted | met |
 | `skew_bit_errors` | `skew.bit_errors` | at most 0 bits | 0 bits | tt | extracted | met |
-| `hold_margin_fast_cold` | `hold.hold_margin_ps` | at least 50 ps | 55.92 ps | ff_hot, -40 C | extracted | met |
+| `hold_margin_fast_cold` | `hold.hold_margin_ps` | at least 50 ps | 57.56 ps | ff_hot, -40 C | extracted | met |
 | `logic_antennas` | `flow.antenna_violations` | at most 0 violations | 0 violations | tt | routed layout | met |
 | `model_fight_ratio` | `model.fight_ratio_mean_minus_3sigma` | at least 4 | 7.299 | ss_cold | model | met |
-| `standby_current_mismatch` | `leakage.i_array_mean_plus_3sigma_ua` | at most 0.9 uA | 0.8572 uA | ff_hot | schematic | met |
-| `neighbour_rbl_kick` | `neighbour.rbl_kick_mv` | at most 50 mV | 32.26 mV | sf_hot | schematic | met |
+| `standby_current_mismatch` | `leakage.i_array_mean_plus_3sigma_ua` | at most 0.9 uA | 1.136 uA | ff_hot | schematic | missed, open: 1.136 uA at mean + 3 sigma at ff_hot in the all_ones state (every cell 1, every RBL held 0, both write bitlines high) against 0.9 uA, 0.997 uA nominal and 1.091 uA mean (leakage bench, schematic cell, signoff sim signoff/outread.toml leakage --corner ff_hot); the checkerboard gives 0.724 uA; the row now takes the worst of the standby bench's three states, and there three off NMOS a cell at this kit's least leaking size (0.2/0.13 um, 0.87 nA) already take 0.67 uA of the array; no attempt to cut it further has been recorded yet |
+| `neighbour_rbl_kick` | `neighbour.rbl_kick_mv` | at most 50 mV | 30.29 mV | sf_hot | schematic | met |
 | `neighbour_rxo_flips` | `neighbour.rxo_flips` | at most 0 crossings | 0 crossings | tt | schematic | met |
 
 Column sign-off (`signoff run signoff/outread_column.toml`):
